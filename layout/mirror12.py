@@ -1,0 +1,47 @@
+"""Generator of mirror12, the 1:2 PMOS mirror that makes the multiplier's pedestal current."""
+
+import argparse
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gauge_quad import guard, kit, mirror, route  # noqa: E402
+
+FINGER_WIDTH = Decimal("4")
+FINGER_LENGTH = Decimal("10")
+RATIO = (1, 2)
+SUBSTRATE_GAP = Decimal("1.0")  # n-well tie ring to the substrate tie ring
+
+
+def build():
+    layout = kit.new_layout()
+    top = layout.create_cell("mirror12")
+    drawn = mirror.mirror(top, "pmos", FINGER_WIDTH, FINGER_LENGTH, RATIO)
+    ring_width = kit.um(guard.RING_WIDTH)
+    substrate = guard.ring(top, drawn.ring.enlarged(kit.um(SUBSTRATE_GAP), kit.um(SUBSTRATE_GAP)), "ptap")
+
+    # PINS
+    pin = kit.um(Decimal("1.0"))
+    for name, net in (("A", "in"), ("B", "out")):
+        bus = drawn.buses[name]
+        route.pin(top, 2, bus.__class__(bus.right - pin, bus.bottom, bus.right, bus.top), net)
+    well = drawn.ring
+    route.pin(top, 1, well.__class__(well.center().x - pin, well.bottom, well.center().x + pin, well.bottom + ring_width), "vdd")
+    route.pin(top, 1, substrate.__class__(substrate.center().x - pin, substrate.bottom, substrate.center().x + pin,
+                                          substrate.bottom + ring_width), "vss")
+    return layout, top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", type=Path)
+    args = parser.parse_args()
+    layout, top = build()
+    args.gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.gds))
+
+
+if __name__ == "__main__":
+    main()
