@@ -26,7 +26,9 @@ class Finger:
     device: str  # 'A', 'B', ... or 'dummy'
     source: db.Box  # Metal1 strip on the source
     drain: db.Box  # Metal1 strip on the drain
-    gate: db.Box  # gate poly over the active area
+    gate: db.Box  # bounding box of the gate poly over the active area
+    gates: list = dataclasses.field(default_factory=list)  # each gate of a series stack
+    middles: list = dataclasses.field(default_factory=list)  # Metal1 strips inside a series stack
     mirrored: bool = False
 
 
@@ -48,14 +50,19 @@ class Row:
 _VARIANTS = {}
 
 
-def pcell(layout, kind, width, length):
-    """The PCell variant of one finger, drawn once for each layout and size."""
+def pcell(layout, kind, width, length, series=1):
+    """The PCell variant of one finger, drawn once for each layout and size.
+
+    With series above 1 the PCell's gates share their inner diffusions, which are left unconnected,
+    so that the finger is a stack of series gates between its outer source and drain."""
     model = kit.device_model(kind)
     width, length = kit.check_finger(width, length)
-    key = (id(layout), kind, width, length)
+    if series not in (1, 2, 3, 4):
+        raise KitError(f"series {series!r} must be a whole number of gates from 1 to 4")
+    key = (id(layout), kind, width, length, series)
     if key not in _VARIANTS:
         kit.load_pcells()
-        params = {"model": model, "w": f"{width}u", "l": f"{length}u", "ng": "1", "m": "1"}
+        params = {"model": model, "w": f"{width * series}u", "l": f"{length}u", "ng": str(series), "m": "1"}
         cell = layout.create_cell(kind, kit.PCELL_LIBRARY, params)
         if cell is None:
             raise KitError(f"the PCell {kind} of {kit.PCELL_LIBRARY} could not be drawn")
@@ -64,17 +71,18 @@ def pcell(layout, kind, width, length):
 
 
 def _finger_shapes(layout, cell):
-    """Activ box, source and drain Metal1 strips and gate poly of an unmirrored finger."""
+    """Activ box, Metal1 strips from left to right and gate polys of an unmirrored finger."""
     metal = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(kit.layer(layout, kit.METAL1))).merged().each()),
                    key=lambda shape: shape.left)
-    poly = db.Region(cell.begin_shapes_rec(kit.layer(layout, kit.GATPOLY))).bbox()
+    polys = sorted((shape.bbox() for shape in db.Region(cell.begin_shapes_rec(kit.layer(layout, kit.GATPOLY))).merged().each()),
+                   key=lambda shape: shape.left)
     active = db.Region(cell.begin_shapes_rec(kit.layer(layout, kit.ACTIV))).bbox()
-    if len(metal) != 2 or poly.empty() or active.empty():
-        raise KitError(f"the PCell {cell.name} did not draw one gate between two contact strips")
-    return active, metal[0], metal[1], poly
+    if len(metal) != len(polys) + 1 or not polys or active.empty():
+        raise KitError(f"the PCell {cell.name} did not draw its gates between contact strips")
+    return active, metal, polys
 
 
-def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirror_all=False, pads=("left", "right")):
+def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirror_all=False, pads=("left", "right"), series=1):
     """Place one finger for each letter of order, with dummies at both ends.
 
     The gates of all fingers but the dummies are joined by a poly bar above the row, which ends
@@ -86,8 +94,8 @@ def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirro
         raise KitError(f"finger order {order!r} must be letters, one for each finger")
     if dummies < 1:
         raise KitError("a row needs at least one dummy at each end")
-    unit = pcell(layout, kind, width, length)
-    active, source, drain, poly = _finger_shapes(layout, unit)
+    unit = pcell(layout, kind, width, length, series)
+    active, strips, polys = _finger_shapes(layout, unit)
     pitch = active.width() + kit.um(FINGER_SPACE)
     x0, y0 = kit.um(origin[0]), kit.um(origin[1])
     names = [DUMMY] * dummies + list(order) + [DUMMY] * dummies
@@ -101,8 +109,12 @@ def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirro
         else:
             trans = db.Trans(left, y0)
         cell.insert(db.CellInstArray(unit.cell_index(), trans))
-        placed = [trans * shape for shape in (source, drain, poly)]
-        fingers.append(Finger(name, placed[0], placed[1], placed[2], mirrored))
+        placed = [trans * shape for shape in strips]
+        gates = [trans * shape for shape in polys]
+        outline = db.Box()
+        for gate in gates:
+            outline += gate
+        fingers.append(Finger(name, placed[0], placed[-1], outline, gates, placed[1:-1], mirrored))
     row_active = db.Box(x0, y0, x0 + (len(names) - 1) * pitch + active.width(), y0 + active.height())
 
     # WELL AND IMPLANT
@@ -123,7 +135,8 @@ def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirro
     rect(cell, kit.GATPOLY, bar)
     for finger in fingers:
         if finger.device != DUMMY:
-            rect(cell, kit.GATPOLY, db.Box(finger.gate.left, finger.gate.top, finger.gate.right, bar.bottom))
+            for gate in finger.gates:
+                rect(cell, kit.GATPOLY, db.Box(gate.left, gate.top, gate.right, bar.bottom))
     gate_pads = []
     if "left" in pads:
         gate_pads.append(_poly_contact(cell, db.Box(bar_left, bar.bottom, bar_left + pad_width, bar.top)))
@@ -141,7 +154,7 @@ def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirro
             strips = db.Box(min(finger.source.left, finger.drain.left), pad.bottom,
                             max(finger.source.right, finger.drain.right), pad.top)
             rect(cell, kit.METAL1, strips)
-            for strip in (finger.source, finger.drain):
+            for strip in [finger.source, finger.drain] + finger.middles:
                 rect(cell, kit.METAL1, db.Box(strip.left, pad.bottom, strip.right, strip.bottom))
             dummy_pads.append(strips)
     return Row(kind, width, length, fingers, row_active, bar, gate_pads, dummy_pads)

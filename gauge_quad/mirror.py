@@ -80,10 +80,10 @@ def centroid(order, name):
     return Fraction(sum(places), len(places))
 
 
-def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=None, origin=(0, 0), dummies=1, diode=True):
+def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=None, origin=(0, 0), dummies=1, diode=True, series=1):
     """Draw a mirror of input device A and output device B in the ratio m:n, inside its guard ring.
 
-    Every finger is width by length. The sources go to the ring, which is the well tie of a PMOS
+    Every finger is width by length, or a stack of series gates of that size. The sources go to the ring, which is the well tie of a PMOS
     mirror (ntap) or the substrate tie of an NMOS mirror (ptap). With diode, the gates are tied to
     the drain of A (of the cascode of A, where there is one). A cascode row of the same length and
     order is stacked above the main row when cascode_width is given; its gate pads are left open."""
@@ -96,12 +96,13 @@ def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=Non
         raise KitError(f"unknown finger order {order!r}; use 'centroid' or 'interdigitated'")
     kit.device_model(kind)
     cascoded = cascode_width is not None
-    main = device.finger_row(cell, kind, width, length, sequence, origin, dummies, pads=("left",) if cascoded else ("left", "right"))
+    main = device.finger_row(cell, kind, width, length, sequence, origin, dummies,
+                             pads=("left",) if cascoded else ("left", "right"), series=series)
     rows = [main]
     if cascoded:
         rise = main.active.top + kit.um(CASCODE_RISE)
         upper = device.finger_row(cell, kind, cascode_width, length, sequence, (origin[0], rise * kit.DBU), dummies,
-                                  mirror_all=True, pads=("right",))
+                                  mirror_all=True, pads=("right",), series=series)
         rows.append(upper)
         _stack(cell, main, upper)
     top = rows[-1]

@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gauge_quad import guard, kit, mirror, route  # noqa: E402
 
-FINGER_WIDTH = Decimal("4")
-FINGER_LENGTH = Decimal("10")
+FINGER_WIDTH = Decimal("6")
+FINGER_LENGTH = Decimal("8.3")
+SERIES = 3  # gates in series in each unit
 RATIO = (1, 2)
 SUBSTRATE_GAP = Decimal("1.0")  # n-well tie ring to the substrate tie ring
 
@@ -18,7 +19,7 @@ SUBSTRATE_GAP = Decimal("1.0")  # n-well tie ring to the substrate tie ring
 def build():
     layout = kit.new_layout()
     top = layout.create_cell("mirror12")
-    drawn = mirror.mirror(top, "pmos", FINGER_WIDTH, FINGER_LENGTH, RATIO)
+    drawn = mirror.mirror(top, "pmos", FINGER_WIDTH, FINGER_LENGTH, RATIO, series=SERIES)
     ring_width = kit.um(guard.RING_WIDTH)
     substrate = guard.ring(top, drawn.ring.enlarged(kit.um(SUBSTRATE_GAP), kit.um(SUBSTRATE_GAP)), "ptap")
 

@@ -1,0 +1,48 @@
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+PYTEST ?= $(PYTHON) -m pytest
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CELLS := mirror12
+BENCHES := mirror mirror_mc
+CONFIGS := signoff/primitives.toml
+LIBRARY := $(wildcard gauge_quad/*.py)
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/tb/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+# xschem exits without a netlist when HOME has no .xschem, and when many start at once.
+XSCHEM = mkdir -p "$(HOME)/.xschem" && cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists layouts signoff test clean
+.NOTPARALLEL: signoff
+
+all: signoff
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -o ../$(@D) $*.sch
+	@test -s $@
+
+build/netlist/tb/%.spice: xschem/tb/%.sch $(CELLS:%=xschem/%.sym) xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -o ../$(@D) tb/$*.sch
+	@test -s $@
+
+build/gds/%.gds: layout/%.py $(LIBRARY)
+	@mkdir -p $(@D)
+	$(PYTHON) layout/$*.py $@
+
+signoff: netlists layouts
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: netlists layouts
+	$(PYTEST) -q
+	$(MAKE) signoff
+
+clean:
+	rm -rf build
