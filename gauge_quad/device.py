@@ -47,11 +47,8 @@ class Row:
         return [finger for finger in self.fingers if finger.device == device]
 
 
-_VARIANTS = {}
-
-
 def pcell(layout, kind, width, length, series=1):
-    """The PCell variant of one finger, drawn once for each layout and size.
+    """The PCell variant of one finger. KLayout keeps one variant for each layout and set of parameters.
 
     With series above 1 the PCell's gates share their inner diffusions, which are left unconnected,
     so that the finger is a stack of series gates between its outer source and drain."""
@@ -59,15 +56,12 @@ def pcell(layout, kind, width, length, series=1):
     width, length = kit.check_finger(width, length)
     if series not in (1, 2, 3, 4):
         raise KitError(f"series {series!r} must be a whole number of gates from 1 to 4")
-    key = (id(layout), kind, width, length, series)
-    if key not in _VARIANTS:
-        kit.load_pcells()
-        params = {"model": model, "w": f"{width * series}u", "l": f"{length}u", "ng": str(series), "m": "1"}
-        cell = layout.create_cell(kind, kit.PCELL_LIBRARY, params)
-        if cell is None:
-            raise KitError(f"the PCell {kind} of {kit.PCELL_LIBRARY} could not be drawn")
-        _VARIANTS[key] = cell
-    return _VARIANTS[key]
+    kit.load_pcells()
+    params = {"model": model, "w": f"{width * series}u", "l": f"{length}u", "ng": str(series), "m": "1"}
+    cell = layout.create_cell(kind, kit.PCELL_LIBRARY, params)
+    if cell is None:
+        raise KitError(f"the PCell {kind} of {kit.PCELL_LIBRARY} could not be drawn")
+    return cell
 
 
 def _finger_shapes(layout, cell):
@@ -94,6 +88,8 @@ def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirro
         raise KitError(f"finger order {order!r} must be letters, one for each finger")
     if dummies < 1:
         raise KitError("a row needs at least one dummy at each end")
+    if not pads or set(pads) - {"left", "right"}:
+        raise KitError(f"gate pads {pads!r} must be 'left', 'right' or both")
     unit = pcell(layout, kind, width, length, series)
     active, strips, polys = _finger_shapes(layout, unit)
     pitch = active.width() + kit.um(FINGER_SPACE)
@@ -125,8 +121,6 @@ def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirro
     # GATE BAR
     head = kit.um(HEAD)
     bar_bottom = row_active.top + kit.um(BAR_GAP)
-    if not pads or set(pads) - {"left", "right"}:
-        raise KitError(f"gate pads {pads!r} must be 'left', 'right' or both")
     pad_width = kit.um(CONT + 2 * POLY_OVER_CONT + Decimal("0.30"))
     reach = kit.um(Decimal("0.30")) + pad_width
     bar_left = row_active.left - (reach if "left" in pads else 0)

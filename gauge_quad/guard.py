@@ -59,6 +59,6 @@ def _contacts(cell, outer, inner, w):
 
 def is_closed(region):
     """True when the merged region is one polygon with exactly one hole."""
-    merged = db.Region(region).merged()
+    merged = (region.dup() if isinstance(region, db.Region) else db.Region(region)).merged()
     polygons = list(merged.each())
     return len(polygons) == 1 and polygons[0].holes() == 1

@@ -95,7 +95,10 @@ def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=Non
     else:
         raise KitError(f"unknown finger order {order!r}; use 'centroid' or 'interdigitated'")
     kit.device_model(kind)
+    kit.check_finger(width, length)
     cascoded = cascode_width is not None
+    if cascoded:
+        kit.check_finger(cascode_width, length, "cascode finger")
     main = device.finger_row(cell, kind, width, length, sequence, origin, dummies,
                              pads=("left",) if cascoded else ("left", "right"), series=series)
     rows = [main]

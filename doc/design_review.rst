@@ -1,0 +1,424 @@
+Design review
+=============
+
+This table follows every finding against the plan from the failing case to the run that closes it.
+It holds the findings of "Design review of the plan" and the cases of the project issue "Cases from
+a second review of the plan". A finding is covered only when the run that must show it has been made
+on a built cell. Until then it stays open under the issue that will build what covers it. The plan
+is "gauge-quad architecture".
+
+Severity is our own judgement as circuit designers. A case that would fail a binding row, or make a
+binding row pass when it should fail, is high. A case that costs margin, a stretch row or the order
+of work is medium or low.
+
+Findings of the first review
+----------------------------
+
+Only the library core (``gauge_quad.kit``, ``device``, ``mirror``, ``guard`` and ``route``) and the
+test cell ``mirror12`` with its benches ``mirror`` and ``mirror_mc`` are built. The quad, the sizing
+module, the squarer, the multiplier, the reference and the own layout checks are not.
+
+The ``mirror12`` figures in the table come from ``signoff run signoff/primitives.toml`` on the
+extracted netlist of ``mirror12``, at the commit that made each unit three gates of W = 6 um and
+L = 8.3 um in series. We repeated that run on a copy of the commit's files and got the same figures.
+DRC and LVS are clean in that run.
+
+.. list-table:: Findings of "Design review of the plan"
+   :header-rows: 1
+   :widths: 12 26 8 22 18 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that must cover it
+     - State
+   * - B1, supply counted at zero input
+     - At Ix = Iy = +200 nA the three class-A squarers draw about 10 uA before any mirror, three
+       times the 3 uA row.
+     - high
+     - ``gauge_quad.sizing`` sums every branch from vdd at the worst input, and the squarer study
+       uses scaled loop currents with outputs summed in place.
+     - The study's supply estimate against the dc sweep at its worst point.
+     - open (the sizing module)
+   * - B2, offset terms left out
+     - About 20 terms of some 400 nA weight share the 8 nA budget, not four loop terms, and n*UT
+       falls to 24 mV at ss_cold.
+     - high
+     - ``sizing`` lists every term with its weight and budgets \|mean\| + 3 sigma at the worst
+       corner, with 20 % kept back for a 40-sample estimate.
+     - The estimate against the 40-seed offset run at one corner.
+     - open (the sizing module)
+   * - B3, bound between offset, bandwidth and supply
+     - Loop devices sized for the offset row have poles of 0.15 MHz to 0.45 MHz, and 1 MHz needs
+       some 20 uA of supply.
+     - high
+     - The bound and its levers are written in the plan. The offset row is kept, and bandwidth is
+       the row given up if three attempts fail.
+     - The squarer study's three attempts, every row at tt, ss_cold and ff_hot.
+     - open (the sizing module for the estimates, the squarer study for the attempts)
+   * - B4, irrational IC
+     - IC = 2*sqrt(2)*IB drawn as 14:5 leaves +8 nA at the output, which is the whole offset
+       budget.
+     - medium
+     - The mirror primitive takes any m:n (17:6 leaves -1.4 nA). The ratio error is a mean term of
+       the offset budget, or IC comes from a geometric-mean loop.
+     - The library's m:n ratio tests, and the offset estimate with the ratio term listed.
+     - Library part covered. ``gauge_quad.mirror`` draws 17:6 and 6:17 with exact finger counts
+       read from the drawn cell (``tests/test_mirror.py``). The offset term is open (the sizing
+       module).
+   * - L1, two paths with unequal poles
+     - The gain from Ix is squarer 3 (1.91) less squarer 1 (1.41). A faster squarer 3 lets the
+       response rise towards 11.7 dB, and THD at 50 kHz reaches 5 % to 9 % with poles near
+       0.3 MHz.
+     - high
+     - A 2 dB peaking row, a two-path model in ``sizing``, and the poles of the two paths matched
+       within a ratio of 1.4 at every corner.
+     - The ac bench at all five corners.
+     - open (the sizing module for the model, the squarer study for the attempts)
+   * - L2, stack headroom
+     - B sits two source-gate voltages above G. A strong-inversion feed has no room at ss_cold and
+       1.08 V, and a grounded G takes M4 out of saturation at ff_hot.
+     - high
+     - G is a generated bias of 0.20 V to 0.25 V, and the stack inequalities are written per
+       corner in ``sizing``.
+     - The stack check of ``sizing`` at all five corners with a case just past each inequality,
+       and the quad bench at every corner.
+     - open (the tlquad cell for the quad stack, the sizing module for the stack check)
+   * - L3, NMOS copies whose drain moves
+     - An NMOS copy at 200 nA changes by 6 % to 8 % over 0.3 V of drain, which puts -46 nA to
+       -67 nA on the output through the pedestal copies.
+     - high
+     - Copies of pedestal currents are cascoded, and ``mirror12`` is drawn as the PMOS mirror that
+       makes the pedestal.
+     - The mirror bench over the whole output range, and a bench of the cascoded NMOS copy.
+     - PMOS half covered. ``mirror12`` holds -0.55 % to +0.24 % from 0.3 V to VDD - 0.3 V at all
+       five corners (worst at ff_hot), and -0.59 % to +0.64 % at mean +- 3 sigma over 30 seeds at
+       tt. The cascoded NMOS copy is open (the tlquad cell).
+   * - L4, a fault that cannot be caught yet
+     - While the offset row fails, the 2:1 mirror drawn 1:1 turns no passing item into a failing
+       one, so its fault entry shows nothing.
+     - medium
+     - ``multiplier:faults`` stays on the locked pending list until the offset row passes. The
+       fault's patch changes the schematic and the layout generator together, so that LVS passes
+       on the copy.
+     - ``signoff run`` with the fault entered, once the offset row passes.
+     - open (the multiplier)
+   * - L5, smaller cases
+     - A pedestal taken at a sink drives a branch negative. An NMOS start-up device leaks near
+       10 nA at ff_hot. The ``ib`` pin sits near 0.2 V at ff_hot, below the reference's old 0.3 V
+       load range. The quad row stopped at 500 nA while the loop runs to 1166 nA. The noise estimate
+       left out loop gains of 1.4 to 1.9.
+     - medium
+     - The pedestal is added on the sourcing side, the start-up injects through a PMOS, the load
+       range starts at 0.1 V, the quad row reaches 1.2 uA, and the noise estimate is weighted by
+       the loop gains.
+     - The reference's dc bench over the new range, its startup bench at ff_hot, the quad bench
+       over the new range, and the noise estimate against ``.noise``.
+     - open (the tlquad cell for the quad range, the sizing module for the noise weights, the
+       reference for the start-up and the load range, the multiplier for the pedestal)
+   * - O1, the noise bench reads zero
+     - With ``iout`` held by an ideal source, ``.noise`` of that node reads exactly 0 and meets
+       the 1 pA/sqrt(Hz) row. ngspice-45 refuses ``.noise`` on a current.
+     - low
+     - The bench senses the load current through a 1 ohm current-controlled voltage source, and a
+       figure of exactly zero fails.
+     - The noise bench on a 200 nA PMOS mirror within a factor of 2 of the hand value.
+     - open (the squarer study)
+   * - O2, the supply figure can pick the smallest draw
+     - ngspice gives i(vdd) negative while the supply delivers current, so the greatest i(vdd)
+       over the sweep is the smallest draw. A figure of -2.0 uA would pass where the worst point
+       draws 3.4 uA.
+     - high
+     - The bench prints the greatest of -i(vdd), positive.
+     - The dc bench at tt on the schematic against the ``sizing`` sum at Ix = Iy = +200 nA, and a
+       short test with two unequal draws in both orders.
+     - open (the squarer study)
+   * - O3, extraction leaves out the well capacitance
+     - The kit's Magic rules give no n-well capacitance, so each loop well (about 0.11 pF beside
+       0.9 pF of Cgg) is missing and the extracted bandwidth reads 5 % to 10 % high, where the row
+       sits at the bound.
+     - high
+     - ``sizing`` counts the well junctions, and the multiplier is signed off on a netlist that adds
+       them as capacitors measured from the layout (``extracted = "path"``).
+     - The ac bench at tt with and without the well capacitors against ``sizing``, and a hand
+       calculation of one well.
+     - open (the sizing module for the estimate, the multiplier for the netlist)
+   * - O4, the held output sits above the squarer's output device
+     - With G at 0.25 V node C sits near 0.53 V while the bench holds ``iout`` at 0.60 V, so M4
+       would conduct backwards if its drain were the output.
+     - high
+     - The output is taken through copies, which are counted in the supply, offset and stack
+       budgets.
+     - The stack check of ``sizing`` with the output branch at vdd/2 at all five corners, and a
+       case just past the limit.
+     - open (the sizing module)
+   * - O5, the quad's 2 % row does not protect the multiplier
+     - A law error common to the three squarers leaves that error times 400 nA at the output. A
+       quad at the 2 % row gives 8 nA of offset and about 5 % nonlinearity.
+     - medium
+     - A binding project row of 0.5 % over 34 nA to 1.2 uA with real drain voltages. The locked
+       row stays.
+     - The quad bench against the ideal 21 by 21 grid at tt.
+     - open (the tlquad cell)
+
+Cases of the second review
+--------------------------
+
+The five cases concern the multiplier and the reference, and neither is built yet. We checked the
+arithmetic of each case on the ideal class-A squarer law and, for case 2, with the kit's resistor
+models. Every case is listed in ``signoff/pending`` under the row named below. The scripts and their
+outputs are scratch work and are not kept in the repository.
+
+.. list-table:: Verdicts
+   :header-rows: 1
+   :widths: 8 40 14 38
+
+   * - Case
+     - Subject
+     - Verdict
+     - Row in ``signoff/pending``
+   * - 1
+     - Nonlinearity over mismatch, with the offset trim held
+     - held
+     - ``multiplier:spec:nonlinearity_mc``
+   * - 2
+     - Resistor corners and the reference's temperature pairing
+     - partly held
+     - ``release:crossings``
+   * - 3
+     - A start-up row that passes when the reference never starts
+     - held
+     - ``reference:spec:startup``
+   * - 4
+     - An ac bench with one input in one quadrant
+     - held
+     - ``multiplier:spec:ac_iy``
+   * - 5
+     - IC at the low end of the reference's range
+     - held
+     - ``multiplier:spec:ib_range``
+
+Case 1, nonlinearity over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dc bench runs without mismatch, and the offset bench measures only at zero input. An offset trim
+is a constant at the output, so it removes the error at zero input and nothing else. A loop device's
+threshold error scales its squarer's I4 by a fixed factor, and I4 grows with the input. A trimmed
+design can then pass every row while many samples miss the 4 % nonlinearity row.
+
+The case holds. At Ix = Iy = +200 nA the squarers carry I4 of 1166 nA, 733 nA and 733 nA, against
+400 nA each at zero input. With a relative error e1, e2 and e3 in squarers 1, 2 and 3, the error
+left after the trim is 766*e3 - 333*e1 - 333*e2, whose weights add to 899 nA in quadrature. No other
+point of the 21 by 21 sweep weighs more. Without a trim the weights are the full 1166, 733 and
+733 nA (1560 nA in quadrature), because the zero-input offset then counts in the nonlinearity figure
+too. The output spans 200 nA peak to peak.
+
+.. list-table:: Output error at Ix = Iy = +200 nA from loop mismatch (Python on the ideal class-A law, no devices)
+   :header-rows: 1
+
+   * - Design
+     - Error per squarer at 1 sigma
+     - 1 sigma (nA)
+     - 3 sigma (nA)
+     - Share of 200 nA
+   * - trimmed, matching relaxed by three (0.45 % per loop device)
+     - 0.9 %
+     - 8.1
+     - 24.3
+     - 12.1 %
+   * - untrimmed, 0.15 % per loop device
+     - 0.3 %
+     - 4.7
+     - 14.0
+     - 7.0 %
+   * - untrimmed, 0.15 % per squarer
+     - 0.15 %
+     - 2.3
+     - 7.0
+     - 3.5 %
+
+The case's untrimmed figure of 14 nA needs the plan's 0.15 % read as the share of one loop device,
+so that four devices give 0.3 % per squarer, and the untrimmed weights. That is the plan's reading,
+and the same design then shows only 6.2 nA at zero input at 3 sigma, inside the 8 nA offset row.
+Read per squarer, the untrimmed design sits just inside the row at 3.5 %. Copies of IC add to this,
+because their error is doubled by the square law and also grows with the input. The figures are the
+3-sigma spread at one point, and a sample's greatest error over the sweep can only be larger.
+
+The multiplier is not built yet. The own row in ``multiplier:spec:nonlinearity_mc`` runs the dc
+sweep on each mismatch sample with the trim code that the offset search found at 27 C and 1.2 V, and
+judges mean + 3 sigma of the nonlinearity figure against 4 %. It belongs in the squarer study's
+third attempt as well, because the trim is the lever that attempt relies on.
+
+Case 2, resistor corners and the reference's temperature pairing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The case has two parts. The first says that both the PTAT current and the VGS/R current go as 1/R,
+so the resistor corners alone fill the 180 nA to 220 nA window (286/234 = 1.222 = 220/180). The
+second says that the reference's corners pair wcs only with -40 C and bcs only with 85 C, so a
+current that is 10 % low hot and 10 % high cold reads about 200 nA at every corner and 244 nA at bcs
+and -40 C, which no corner runs.
+
+We ran one rppd resistor in ngspice-45 (an operating point with 200 nA forced through W = 1 um,
+L = 1000 um and no bends) on the sections ``res_typ``, ``res_bcs`` and ``res_wcs`` of the kit's
+resistor corner library at -40 C, 27 C and 85 C. A second resistor of W = 0.5 um and L = 50 um gave
+the same ratios within 0.1 %.
+
+.. list-table:: rppd resistance relative to typical at 27 C (257.0 kohm), ngspice operating point of one resistor, W = 1 um, L = 1000 um
+   :header-rows: 1
+
+   * - Resistors
+     - -40 C
+     - 27 C
+     - 85 C
+   * - typical
+     - 0.990
+     - 1.000
+     - 1.011
+   * - bcs
+     - 0.891
+     - 0.900
+     - 0.910
+   * - wcs
+     - 1.089
+     - 1.100
+     - 1.112
+
+The corners sit at exactly 0.900 and 1.100 of typical at every temperature, and the resistor's own
+drift from -40 C to 85 C is 2.1 %. A current that goes as 1/R therefore moves by +11.1 % at bcs
+and -9.1 % at wcs. The temperature behaviour of the reference comes from its transistors, not from
+rppd.
+
+The first part is wrong for the row it names. ``output_spread`` has ``samples = 30``, so it runs its
+samples at tt with typical resistors only, and the resistor corners never enter it. The row that
+sees them is ``output_current``, 160 nA to 240 nA, a ratio of 1.5 against the corners' 1.222. The
+corners use about half of that window, and a reference that is 200 nA at tt keeps +8.0 % at bcs
+and -12.0 % at wcs for temperature, supply, transistor corners and the mirrors. A resistor trim is
+therefore not needed by the arithmetic of the rows.
+
+The second part holds. The case's current at each pairing of resistors and temperature:
+
+.. list-table:: Current that is 10 % low at 85 C and 10 % high at -40 C, with the resistor corners above
+   :header-rows: 1
+
+   * - Resistors and temperature
+     - Reference corners that run it
+     - Current (nA)
+   * - typical, 27 C
+     - tt
+     - 200.0
+   * - bcs, 85 C
+     - ff_hot, ss_hot
+     - 200.0
+   * - wcs, -40 C
+     - ss_cold, ff_cold
+     - 200.0
+   * - bcs, -40 C
+     - none
+     - 244.4
+   * - wcs, 85 C
+     - none
+     - 163.6
+
+The reference is not built yet. The crossing runs in ``release:crossings`` now include bcs at -40 C
+and wcs at 85 C, and a current outside 160 nA to 240 nA at either counts against ``output_current``.
+A resistor trim is needed only if those crossings fail.
+
+Case 3, a start-up row that passes without start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``startup`` figure is the time until every output is within 2 % of its own final value. A core
+that stays in its zero state has a final value of leakage, which it reaches as the 10 us supply ramp
+ends, so it reads settled at about 10 us against the 50 us row.
+
+The case holds. Only the startup bench begins from rest, and the dc bench can settle on the running
+state whether or not the start-up circuit works, so no other row sees the fault. The leakage of the
+plan's old NMOS start-up device (near 10 nA at ff_hot) would read as settled in the same way.
+
+The reference is not built yet. The own condition in ``reference:spec:startup`` starts the bench
+from discharged nodes with no initial conditions on the core, and fails unless every final output is
+within 2 % of the dc bench's running value and inside 160 nA to 240 nA, at every corner.
+
+Case 4, one input in one quadrant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ac bench drives ``ix`` with Iy = 200 nA DC, so squarer 2 never carries signal in that bench. The
+plan's lever of a slow, large squarer 2 relies on that. With AC into ``iy`` and Ix = 200 nA DC the
+gain is squarer 3 ((IC + Ix)/(2*IB) = 1.914) less squarer 2 (IC/(2*IB) = 1.414), and a slow
+squarer 2 lets the response rise. In the bench's own conditions (Ix = 0 DC), Iy = -200 nA also moves
+squarer 3's I4 from 733 nA to 167 nA, which slows it.
+
+The case holds. We evaluated the two-pole difference 1.914/(1 + jf/2 MHz) - 1.414/(1 + jf/0.5 MHz)
+in Python from 1 kHz to 1 GHz.
+
+.. list-table:: Two-pole model of the gain from ``iy`` (Python, squarer 3 at 2 MHz, squarer 2 at 0.5 MHz)
+   :header-rows: 1
+
+   * - Point
+     - \|H\|
+     - Against low frequency
+   * - low frequency
+     - 0.500
+     - 0 dB
+   * - 1 MHz
+     - 1.264
+     - +8.1 dB
+   * - greatest, at 0.96 MHz
+     - 1.265
+     - +8.1 dB
+   * - high-frequency limit
+     - 1.914
+     - +11.7 dB
+
+The order of the paths also turns over between quadrants. With AC into ``ix`` and Iy = -200 nA,
+squarer 3 weighs 0.914 and squarer 1 weighs 1.414, so the faster path is now the larger one if
+squarer 3 slows down. The same two poles in that order give 5.8 dB of peaking. Matching the poles
+within 1.4 at one quadrant is therefore not enough.
+
+The multiplier is not built yet. The own rows in ``multiplier:spec:ac_iy`` drive each input with the
+other at +200 nA and at -200 nA and judge the worst bandwidth and peaking. The lever of a slow
+squarer 2 has to leave the squarer study, and "gauge-quad architecture" still lists it under "The
+bound".
+
+Case 5, IC at the low end of the reference's range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+IC is made from ``ib`` (a finger ratio or a geometric-mean loop), so it follows the reference, which
+meets its row anywhere from 160 nA to 240 nA. The inputs do not follow it, and squarer 3 still sees
+400 nA at full input. Lowering IC towards 400 nA to cut the pedestal weight then cuts squarer 3 off
+at the low end.
+
+.. list-table:: IC = 2*sqrt(2)*ib and squarer 3 at +-400 nA input (Python on the ideal class-A law)
+   :header-rows: 1
+
+   * - ib (nA)
+     - IC (nA)
+     - IC over 400 nA
+     - Smallest I1 = I2 of squarer 3 (nA)
+     - Loop currents of squarer 3 (nA)
+   * - 160
+     - 453
+     - 1.13
+     - 53
+     - 4.3 to 1136
+   * - 200
+     - 566
+     - 1.41
+     - 166
+     - 34 to 1166
+   * - 240
+     - 679
+     - 1.70
+     - 279
+     - 81 to 1212
+
+The case holds. The baseline survives at 160 nA with 53 nA left in squarer 3's feed, but any IC
+below 500 nA at 200 nA (a margin under 1.25) cuts it off at 160 nA. Even the baseline takes the loop
+outside the quad's rows at both ends of the range of ib (down to 4.3 nA at 160 nA, up to 1212 nA at
+240 nA, against 25 nA or 34 nA to 1.2 uA). The multiplier's own benches feed ``ib`` from an ideal
+200 nA source, so only the cell in which the reference feeds the multiplier would see this, and that
+cell comes last.
+
+The multiplier is not built yet. The own rows in ``multiplier:spec:ib_range`` require IC above
+400 nA with margin at ib = 160 nA, and run dc and thd at ib = 160 nA and 240 nA with the other input
+at -200 nA. The squarer study must carry the same bound on the pedestal lever.

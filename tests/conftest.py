@@ -1,0 +1,34 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gauge_quad import kit  # noqa: E402
+
+# Every layout stays alive to the end of the session, because device.pcell caches its PCell
+# variants by id(layout) and a new layout can take the id of a freed one.
+_LAYOUTS = []
+
+
+@pytest.fixture
+def new_cell():
+    def make(name="top"):
+        layout = kit.new_layout()
+        _LAYOUTS.append(layout)
+        return layout.create_cell(name)
+
+    return make
+
+
+@pytest.fixture(scope="session")
+def mirror12():
+    spec = importlib.util.spec_from_file_location("mirror12", ROOT / "layout/mirror12.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    layout, top = module.build()
+    _LAYOUTS.append(layout)
+    return module, top

@@ -1,0 +1,49 @@
+import klayout.db as db
+
+from gauge_quad import kit
+
+from shapes import bus_drains, bus_on_gates, gates, region, tied_gates
+
+
+def test_pins_are_labelled_on_their_metal(mirror12):
+    module, top = mirror12
+    labels = []
+    for metal in (1, 2):
+        for shape in top.shapes(top.layout().layer(*kit.LABELS[metal])).each():
+            labels.append((shape.text.string, metal, shape.text.trans.disp))
+    assert sorted((name, metal) for name, metal, spot in labels) == [("in", 2), ("out", 2), ("vdd", 1), ("vss", 1)]
+    for name, metal, spot in labels:
+        point = db.Region(db.Box(spot, spot).enlarged(1, 1))
+        assert point.inside(region(top, kit.PINS[metal])).count() == 1, name
+        assert point.inside(region(top, kit.METALS[metal]).merged()).count() == 1, name
+
+
+def test_gate_count_and_split(mirror12):
+    module, top = mirror12
+    series = module.SERIES
+    drawn = gates(top)
+    assert series == 3 and len(drawn) == 15
+    for gate in drawn:
+        box = gate.bbox()
+        assert (box.width(), box.height()) == (kit.um(module.FINGER_LENGTH), kit.um(module.FINGER_WIDTH))
+    tied = tied_gates(top, series)
+    assert tied == [False] * 3 + [True] * 9 + [False] * 3
+
+
+def test_drains_reach_their_buses(mirror12):
+    module, top = mirror12
+    metal2 = region(top, kit.METAL2).merged()
+    buses = [polygon.bbox() for polygon in metal2.each()]
+    assert len(buses) == 2
+    diode = [bus for bus in buses if bus_on_gates(top, bus)]
+    other = [bus for bus in buses if not bus_on_gates(top, bus)]
+    assert len(diode) == 1 and len(other) == 1
+    assert (bus_drains(top, diode[0]), bus_drains(top, other[0])) == module.RATIO
+
+
+def test_every_via1_sits_in_both_metals(mirror12):
+    module, top = mirror12
+    vias = region(top, kit.VIA1)
+    assert vias.count() > 0
+    assert (vias - region(top, kit.METAL1)).is_empty()
+    assert (vias - region(top, kit.METAL2)).is_empty()
