@@ -80,13 +80,15 @@ def centroid(order, name):
     return Fraction(sum(places), len(places))
 
 
-def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=None, origin=(0, 0), dummies=1, diode=True, series=1):
+def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=None, origin=(0, 0), dummies=1,
+           diode=True, series=1):
     """Draw a mirror of input device A and output device B in the ratio m:n, inside its guard ring.
 
-    Every finger is width by length, or a stack of series gates of that size. The sources go to the ring, which is the well tie of a PMOS
-    mirror (ntap) or the substrate tie of an NMOS mirror (ptap). With diode, the gates are tied to
-    the drain of A (of the cascode of A, where there is one). A cascode row of the same length and
-    order is stacked above the main row when cascode_width is given; its gate pads are left open."""
+    Every finger is width by length, or a stack of series gates of that size. The sources go to the
+    ring, which is the well tie of a PMOS mirror (ntap) or the substrate tie of an NMOS mirror (ptap).
+    With diode, the gates are tied to the drain of A (of the cascode of A, where there is one). A
+    cascode row of the same length and order is stacked above the main row when cascode_width is
+    given; its gate pads are left open."""
     m, n = whole_ratio(ratio)
     if order == "centroid":
         sequence = centroid_order(m, n)
@@ -109,7 +111,6 @@ def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=Non
         rows.append(upper)
         _stack(cell, main, upper)
     top = rows[-1]
-    drains = [finger.drain for finger in top.fingers]
 
     # DRAIN BUSES
     pitch = kit.um(BUS_WIDTH + BUS_SPACE)
@@ -140,10 +141,10 @@ def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=Non
 
     # STRAPS
     land = kit.um(LANDING)
-    for finger, drain in zip(top.fingers, drains):
+    for finger in top.fingers:
         if finger.device == device.DUMMY:
             continue
-        bus = buses[finger.device]
+        bus, drain = buses[finger.device], finger.drain
         middle = drain.center().x
         if cascoded:
             rect(cell, kit.METAL1, db.Box(drain.left, drain.top, drain.right, bus.top))
