@@ -169,8 +169,6 @@ def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=Non
 
 def _stack(cell, main, upper):
     """Join each main drain to the source of the cascode finger above it, and the dummies of both rows."""
-    if main.length != upper.length:
-        raise KitError("a cascode row must have the length of the main row, so that the strips line up")
     for below, above in zip(main.fingers, upper.fingers):
         if below.device == device.DUMMY:
             strip = below.drain

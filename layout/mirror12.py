@@ -5,6 +5,8 @@ import sys
 from decimal import Decimal
 from pathlib import Path
 
+import klayout.db as db
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gauge_quad import guard, kit, mirror, route  # noqa: E402
@@ -27,11 +29,11 @@ def build():
     pin = kit.um(Decimal("1.0"))
     for name, net in (("A", "in"), ("B", "out")):
         bus = drawn.buses[name]
-        route.pin(top, 2, bus.__class__(bus.right - pin, bus.bottom, bus.right, bus.top), net)
+        route.pin(top, 2, db.Box(bus.right - pin, bus.bottom, bus.right, bus.top), net)
     well = drawn.ring
-    route.pin(top, 1, well.__class__(well.center().x - pin, well.bottom, well.center().x + pin, well.bottom + ring_width), "vdd")
-    route.pin(top, 1, substrate.__class__(substrate.center().x - pin, substrate.bottom, substrate.center().x + pin,
-                                          substrate.bottom + ring_width), "vss")
+    route.pin(top, 1, db.Box(well.center().x - pin, well.bottom, well.center().x + pin, well.bottom + ring_width), "vdd")
+    route.pin(top, 1, db.Box(substrate.center().x - pin, substrate.bottom, substrate.center().x + pin,
+                             substrate.bottom + ring_width), "vss")
     return layout, top
 
 

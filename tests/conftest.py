@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from gauge_quad import kit  # noqa: E402
 
-# Every layout stays alive to the end of the session, because device.pcell caches its PCell
-# variants by id(layout) and a new layout can take the id of a freed one.
+# A cell is usable only while its layout lives, and the fixtures hand out cells alone, so every
+# layout is kept to the end of the session.
 _LAYOUTS = []
 
 
