@@ -30,6 +30,7 @@ class Finger:
     gates: list = dataclasses.field(default_factory=list)  # each gate of a series stack
     middles: list = dataclasses.field(default_factory=list)  # Metal1 strips inside a series stack
     mirrored: bool = False
+    head: db.Box = None  # Metal1 pad on the finger's own gate contact, where the row has no bar
 
 
 @dataclasses.dataclass
@@ -39,7 +40,7 @@ class Row:
     length: Decimal
     fingers: list
     active: db.Box  # all Activ of the row
-    bar: db.Box  # poly bar joining the gates of every finger but the dummies
+    bar: db.Box  # poly bar joining the gates of every finger but the dummies, empty without a bar
     gate_pads: list  # Metal1 pads on the bar's contacts, left before right
     dummy_pads: list  # Metal1 that ties each dummy's gate, source and drain
 
@@ -76,12 +77,15 @@ def _finger_shapes(layout, cell):
     return active, metal, polys
 
 
-def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirror_all=False, pads=("left", "right"), series=1):
+def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirror_all=False, pads=("left", "right"), series=1,
+               gates="bar"):
     """Place one finger for each letter of order, with dummies at both ends.
 
-    The gates of all fingers but the dummies are joined by a poly bar above the row, which ends
-    in contact pads beyond the dummies. Each dummy has its gate, source and drain tied together
-    by Metal1 below the row, to be strapped to the well or substrate tie."""
+    With gates="bar", the gates of all fingers but the dummies are joined by a poly bar above the
+    row, which ends in contact pads beyond the dummies. With gates="heads", each of those fingers
+    gets a poly head with its own contact pad above the row instead, so that fingers of different
+    devices keep their own gates. Each dummy has its gate, source and drain tied together by Metal1
+    below the row, to be strapped to the well or substrate tie."""
     layout = cell.layout()
     width, length = kit.check_finger(width, length)
     if not order or any(not letter.isalpha() for letter in order):
@@ -90,6 +94,8 @@ def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirro
         raise KitError("a row needs at least one dummy at each end")
     if not pads or set(pads) - {"left", "right"}:
         raise KitError(f"gate pads {pads!r} must be 'left', 'right' or both")
+    if gates not in ("bar", "heads"):
+        raise KitError(f"gates {gates!r} must be 'bar' or 'heads'")
     unit = pcell(layout, kind, width, length, series)
     active, strips, polys = _finger_shapes(layout, unit)
     pitch = active.width() + kit.um(FINGER_SPACE)
@@ -106,11 +112,11 @@ def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirro
             trans = db.Trans(left, y0)
         cell.insert(db.CellInstArray(unit.cell_index(), trans))
         placed = [trans * shape for shape in strips]
-        gates = [trans * shape for shape in polys]
+        finger_gates = [trans * shape for shape in polys]
         outline = db.Box()
-        for gate in gates:
+        for gate in finger_gates:
             outline += gate
-        fingers.append(Finger(name, placed[0], placed[-1], outline, gates, placed[1:-1], mirrored))
+        fingers.append(Finger(name, placed[0], placed[-1], outline, finger_gates, placed[1:-1], mirrored))
     row_active = db.Box(x0, y0, x0 + (len(names) - 1) * pitch + active.width(), y0 + active.height())
 
     # WELL AND IMPLANT
@@ -121,21 +127,30 @@ def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirro
     # GATE BAR
     head = kit.um(HEAD)
     bar_bottom = row_active.top + kit.um(BAR_GAP)
-    pad_width = kit.um(CONT + 2 * POLY_OVER_CONT + Decimal("0.30"))
-    reach = kit.um(Decimal("0.30")) + pad_width
-    bar_left = row_active.left - (reach if "left" in pads else 0)
-    bar_right = row_active.right + (reach if "right" in pads else 0)
-    bar = db.Box(bar_left, bar_bottom, bar_right, bar_bottom + head)
-    rect(cell, kit.GATPOLY, bar)
-    for finger in fingers:
-        if finger.device != DUMMY:
-            for gate in finger.gates:
-                rect(cell, kit.GATPOLY, db.Box(gate.left, gate.top, gate.right, bar.bottom))
-    gate_pads = []
-    if "left" in pads:
-        gate_pads.append(_poly_contact(cell, db.Box(bar_left, bar.bottom, bar_left + pad_width, bar.top)))
-    if "right" in pads:
-        gate_pads.append(_poly_contact(cell, db.Box(bar_right - pad_width, bar.bottom, bar_right, bar.top)))
+    bar, gate_pads = db.Box(), []
+    if gates == "heads":
+        for finger in fingers:
+            if finger.device != DUMMY:
+                cap = db.Box(finger.gate.left, bar_bottom, finger.gate.right, bar_bottom + head)
+                rect(cell, kit.GATPOLY, cap)
+                for gate in finger.gates:
+                    rect(cell, kit.GATPOLY, db.Box(gate.left, gate.top, gate.right, cap.bottom))
+                finger.head = _poly_contact(cell, cap)
+    else:
+        pad_width = kit.um(CONT + 2 * POLY_OVER_CONT + Decimal("0.30"))
+        reach = kit.um(Decimal("0.30")) + pad_width
+        bar_left = row_active.left - (reach if "left" in pads else 0)
+        bar_right = row_active.right + (reach if "right" in pads else 0)
+        bar = db.Box(bar_left, bar_bottom, bar_right, bar_bottom + head)
+        rect(cell, kit.GATPOLY, bar)
+        for finger in fingers:
+            if finger.device != DUMMY:
+                for gate in finger.gates:
+                    rect(cell, kit.GATPOLY, db.Box(gate.left, gate.top, gate.right, bar.bottom))
+        if "left" in pads:
+            gate_pads.append(_poly_contact(cell, db.Box(bar_left, bar.bottom, bar_left + pad_width, bar.top)))
+        if "right" in pads:
+            gate_pads.append(_poly_contact(cell, db.Box(bar_right - pad_width, bar.bottom, bar_right, bar.top)))
 
     # DUMMY TIES
     dummy_pads = []

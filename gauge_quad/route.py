@@ -7,10 +7,10 @@ import klayout.db as db
 from . import kit
 from .kit import KitError, rule
 
-VIA_SIZE = {1: rule("V1_a"), 2: rule("Vn_a")}
-VIA_SPACE = {1: rule("V1_b"), 2: rule("Vn_b")}
+VIA_SIZE = {1: rule("V1_a"), 2: rule("Vn_a"), 3: rule("Vn_a")}
+VIA_SPACE = {1: rule("V1_b"), 2: rule("Vn_b"), 3: rule("Vn_b")}
 VIA_ENCLOSURE = Decimal("0.05")  # on every side, the larger of the kit's two enclosures
-MIN_WIDTH = {1: rule("M1_a"), 2: rule("Mn_a"), 3: rule("Mn_a")}
+MIN_WIDTH = {1: rule("M1_a"), 2: rule("Mn_a"), 3: rule("Mn_a"), 4: rule("Mn_a")}
 
 
 def box(x1, y1, x2, y2):
@@ -24,7 +24,7 @@ def rect(cell, pair, shape):
 
 
 def strap(cell, metal, shape):
-    """A wire on Metal1 to Metal3, refused under the kit's minimum width."""
+    """A wire on Metal1 to Metal4, refused under the kit's minimum width."""
     narrow = min(shape.width(), shape.height()) * kit.DBU
     if Decimal(str(round(narrow, 3))) < MIN_WIDTH[metal]:
         raise KitError(f"strap on Metal{metal} is {narrow:.3f} um wide, under {MIN_WIDTH[metal]} um")

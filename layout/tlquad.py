@@ -1,0 +1,42 @@
+import argparse
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gauge_quad import guard, kit, quad, route  # noqa: E402
+
+FINGER_WIDTH = Decimal("10")
+FINGER_LENGTH = Decimal("1")
+FINGERS = 32  # of each loop device
+
+
+def build():
+    layout = kit.new_layout()
+    top = layout.create_cell("tlquad")
+    drawn = quad.quad(top, FINGER_WIDTH, FINGER_LENGTH, FINGERS)
+
+    # PINS
+    pin = kit.um(Decimal("1.0"))
+    for net, track in drawn.tracks.items():
+        route.pin(top, 4, db.Box(track.left, track.bottom, track.left + pin, track.top), net)
+    ring = drawn.substrate
+    width = kit.um(guard.RING_WIDTH)
+    route.pin(top, 1, db.Box(ring.center().x - pin, ring.bottom, ring.center().x + pin, ring.bottom + width), "vss")
+    return layout, top
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the tlquad test cell as GDS.")
+    parser.add_argument("gds", type=Path)
+    args = parser.parse_args()
+    layout, top = build()
+    args.gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.gds))
+
+
+if __name__ == "__main__":
+    main()
