@@ -24,11 +24,21 @@ def new_cell():
     return make
 
 
-@pytest.fixture(scope="session")
-def mirror12():
-    spec = importlib.util.spec_from_file_location("mirror12", ROOT / "layout/mirror12.py")
+def generator(name):
+    """The layout generator of a cell and the cell it builds."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / f"layout/{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     layout, top = module.build()
     _LAYOUTS.append(layout)
     return module, top
+
+
+@pytest.fixture(scope="session")
+def mirror12():
+    return generator("mirror12")
+
+
+@pytest.fixture(scope="session")
+def tlquad():
+    return generator("tlquad")

@@ -45,3 +45,46 @@ def bus_on_gates(cell, bus):
     """Whether the bus reaches a poly contact, as the drain bus of a diode does."""
     contacts = region(cell, kit.CONT) & region(cell, kit.GATPOLY)
     return not bus_strips(cell, bus).interacting(contacts).is_empty()
+
+
+# CONNECTIVITY
+# Diffusion is Activ less GatPoly, so that a flood never crosses a channel.
+STACK = [(kit.METAL4, kit.VIA3, kit.METAL3), (kit.METAL3, kit.VIA2, kit.METAL2), (kit.METAL2, kit.VIA1, kit.METAL1)]
+
+
+def conductors(cell):
+    """Merged shapes of every conducting layer, by name."""
+    found = {pair: region(cell, pair).merged() for pair in (kit.METAL4, kit.METAL3, kit.METAL2, kit.METAL1, kit.GATPOLY)}
+    found["diffusion"] = (region(cell, kit.ACTIV) - region(cell, kit.GATPOLY)).merged()
+    found["vias"] = {via: region(cell, via) for _, via, _ in STACK}
+    found["contacts"] = region(cell, kit.CONT)
+    return found
+
+
+def net(layers, seed_layer, seed):
+    """Every piece of the net that holds the region seed on seed_layer, by layer."""
+    pieces = {name: db.Region() for name in (kit.METAL4, kit.METAL3, kit.METAL2, kit.METAL1, kit.GATPOLY, "diffusion")}
+    pieces[seed_layer] = layers[seed_layer].interacting(seed)
+    while True:
+        before = sum(piece.count() for piece in pieces.values())
+        for upper, via, lower in STACK:
+            down = layers["vias"][via].interacting(pieces[upper])
+            up = layers["vias"][via].interacting(pieces[lower])
+            pieces[lower] = layers[lower].interacting(down + pieces[lower].dup())
+            pieces[upper] = layers[upper].interacting(up + pieces[upper].dup())
+        for below in (kit.GATPOLY, "diffusion"):
+            contacts = layers["contacts"].interacting(pieces[kit.METAL1]) & layers[below]
+            pieces[below] = layers[below].interacting(contacts + pieces[below].dup())
+            back = layers["contacts"].interacting(pieces[below])
+            pieces[kit.METAL1] = layers[kit.METAL1].interacting(back + pieces[kit.METAL1].dup())
+        if sum(piece.count() for piece in pieces.values()) == before:
+            return pieces
+
+
+def labelled(cell, metal, name):
+    """A small box at the label of a pin on its metal, in the top cell."""
+    for shape in cell.shapes(cell.layout().layer(*kit.LABELS[metal])).each():
+        if shape.text.string == name:
+            spot = shape.text.trans.disp
+            return db.Region(db.Box(spot, spot).enlarged(1, 1))
+    raise AssertionError(f"no label {name} on Metal{metal}")
