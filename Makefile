@@ -3,8 +3,8 @@ PYTEST ?= $(PYTHON) -m pytest
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := mirror12 tlquad
-BENCHES := mirror mirror_mc quad quad_mc
+CELLS := mirror12 tlquad cascode12
+BENCHES := mirror mirror_mc quad quad_mc cascode cascode_mc
 CONFIGS := signoff/primitives.toml
 LIBRARY := $(wildcard gauge_quad/*.py)
 

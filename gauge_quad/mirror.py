@@ -25,6 +25,7 @@ class Mirror:
     gates: list  # Metal1 gate pads of each row
     ring: db.Box  # outer edge of the guard ring
     inner: db.Box  # inner edge of the guard ring
+    joint: db.Box = None  # Metal2 joining the main drains of A, stacked diodes only
 
     def count(self, device_name):
         return self.order.count(device_name)
@@ -81,14 +82,20 @@ def centroid(order, name):
 
 
 def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=None, origin=(0, 0), dummies=1,
-           diode=True, series=1):
+           diode=True, series=1, stacked=False):
     """Draw a mirror of input device A and output device B in the ratio m:n, inside its guard ring.
 
     Every finger is width by length, or a stack of series gates of that size. The sources go to the
     ring, which is the well tie of a PMOS mirror (ntap) or the substrate tie of an NMOS mirror (ptap).
     With diode, the gates are tied to the drain of A (of the cascode of A, where there is one). A
     cascode row of the same length and order is stacked above the main row when cascode_width is
-    given; its gate pads are left open."""
+    given; its gate pads are left open.
+
+    With stacked, a cascoded mirror is drawn as two stacked diodes instead: the cascode gates are
+    tied to the drain of the cascode of A, and the main gates to the main drains of A, which are
+    joined on Metal2 between the rows."""
+    if stacked and (cascode_width is None or not diode):
+        raise KitError("stacked diodes need a cascode row and diode=True")
     m, n = whole_ratio(ratio)
     if order == "centroid":
         sequence = centroid_order(m, n)
@@ -157,14 +164,36 @@ def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=Non
             rect(cell, kit.METAL1, db.Box(strip.left, inner.bottom, strip.right, strip.bottom))
 
     # DIODE
-    if diode:
-        pad = main.gate_pads[0]
-        bus = buses["A"]
-        middle, half = pad.center().x, kit.um(Decimal("0.40")) // 2
-        low, high = sorted((bus.bottom, bus.top, pad.bottom, pad.top))[::3]
-        rect(cell, kit.METAL1, db.Box(middle - half, low, middle + half, high))
-        via_array(cell, 1, db.Box(middle - half, bus.bottom, middle + half, bus.top))
-    return Mirror(sequence, rows, buses, [row.gate_pads for row in rows], outer, inner)
+    joint = None
+    if stacked:
+        _tie(cell, top.gate_pads[0], buses["A"])
+        joint = _join_drains(cell, main, top)
+        _tie(cell, main.gate_pads[0], joint)
+    elif diode:
+        _tie(cell, main.gate_pads[0], buses["A"])
+    return Mirror(sequence, rows, buses, [row.gate_pads for row in rows], outer, inner, joint)
+
+
+def _tie(cell, pad, track):
+    """A Metal1 strap from a gate pad up to a Metal2 track, with vias where it meets the track."""
+    middle, half = pad.center().x, kit.um(Decimal("0.40")) // 2
+    low, high = sorted((track.bottom, track.top, pad.bottom, pad.top))[::3]
+    rect(cell, kit.METAL1, db.Box(middle - half, low, middle + half, high))
+    via_array(cell, 1, db.Box(middle - half, track.bottom, middle + half, track.top))
+
+
+def _join_drains(cell, main, upper):
+    """A Metal2 track between the rows over the straps from the main drains of A to their cascodes."""
+    straps = [finger.drain for finger in main.of("A")]
+    middle = (main.bar.top + upper.active.bottom) // 2
+    half = kit.um(BUS_WIDTH) // 2
+    track = db.Box(main.gate_pads[0].left, middle - half, max(strap.right for strap in straps), middle + half)
+    rect(cell, kit.METAL2, track)
+    land = kit.um(LANDING)
+    for strap in straps:
+        centre = strap.center().x
+        via_array(cell, 1, db.Box(centre - land // 2, track.bottom, centre + land // 2, track.top))
+    return track
 
 
 def _stack(cell, main, upper):
