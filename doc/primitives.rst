@@ -164,3 +164,222 @@ The ratio error from output conductance is estimated as the mean of gds/Id at VS
 end point, times the VSD difference, plus the leakage offset. The test ``tests/test_mirror_handcalc.py``
 repeats both estimates against a schematic simulation and fails when the two differ by a factor of 2
 or disagree in sign.
+
+cascode12
+---------
+
+``cascode12`` is a 1:2 cascoded NMOS mirror at 200 nA, the kind of copy that carries a pedestal
+current in the multiplier while its drain moves. It is drawn as two stacked diodes. The input current
+enters ``in`` through the input cascode MCA, whose gate and drain are both ``in``, and then flows
+through the input device MA, whose gate and drain are joined at the inner node ``xa``. The output
+device MB shares the gate ``xa`` and sits under the output cascode MCB, whose gate is ``in``. The
+cascode holds the drain of MB at the drain of MA, so the output sinks twice the input current from
+``out`` over the whole output range. The cell needs no bias pin.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Normal operation
+   * - ``in``
+     - input, stacked diodes
+     - 200 nA drawn into the pin, pin at 0.26 V (ff_hot) to 0.56 V (ss_cold), 0.41 V at tt
+   * - ``out``
+     - output
+     - 400 nA drawn into the pin, pin from 0.3 V to VDD - 0.3 V
+   * - ``vss``
+     - ground, the substrate tie ring
+     - 0 V
+
+The source that feeds ``in`` from vdd must let the pin rise to 0.56 V, which leaves it 0.52 V at
+ss_cold and 1.08 V.
+
+Bias
+~~~~
+
+We tried the self-biased forms first, with every gate of the input stack on ``in``. Such a stack is
+one composite transistor, and its input diode sits at its own VGS, which at ff_hot falls to 0.11 V
+(3.6 UT) for main devices large enough to match. The top device of the input stack then leaves
+saturation while the top device of the output stack does not, and the copy ran 5.4 % to 6.2 % high
+at ff_hot for every cascode tried (W = 25 um to 50 um, L = 1 um to 4 um). Narrow main devices raise
+that VGS but miss the mismatch row.
+
+A fixed ``vcas`` was not simulated, because the stacked diodes need none. It would set the drain of
+MB to ``vcas`` less the VGS of the cascode, and that VGS follows the NMOS threshold, while the VGS of
+MA alone moves from 0.09 V (ff_hot) to 0.24 V (ss_cold). The drain of MB must stay above about 3 UT
+while the cascode keeps its own 3 to 4 UT below 0.3 V, a window of about 0.1 V that no fixed voltage
+keeps over that spread. The stacked diodes set the drain of MB to the VGS of MA at every corner. At
+the bottom of the range at ss_cold the output cascode keeps only 0.06 V and is in triode, but MB
+stays saturated, and the error is -0.11 %.
+
+Sizing
+~~~~~~
+
+Every finger, main or cascode, is a stack of four gates in series of L = 10 um. A main gate is
+W = 10 um, so that a main finger behaves like one device of 10/40 um, and a cascode gate is W = 4 um.
+The input has three main fingers and the output six, each under its own cascode finger. Three
+conditions set the size:
+
+* **Mismatch.** The NMOS threshold mismatch of 3.9 mV um is 1.8 times the PMOS figure, and four
+  gates of the PCell's greatest L give an effective length of 40 um. The main devices run in
+  moderate inversion (gm/Id = 25.6 /V at tt) with 1200 um^2 of gate in the input. Going from two
+  input fingers to three lowered sigma from 0.37 % to 0.34 % (200 seeds), and four would give
+  0.31 % for about a quarter more area.
+* **Output conductance.** The drain of MB sits at the VGS of MA, 0.16 V at tt and 0.09 V at ff_hot.
+  At ff_hot that is only 3 UT, gds/Id of MB is 2.6 /V, and the error rises by 1.1 %/V with the
+  output, the steepest slope of the five corners. A single cascode gate of L = 10 um rose to +1.8 %
+  at ff_hot, so the cascode has the same four-gate stack as the main devices.
+* **Cascode width.** A narrower cascode raises ``in`` and the drain of MCA, which lowers the positive
+  error at ff_hot, but it needs more drain voltage at the bottom of the range. W = 4 um puts ff_hot
+  at -0.22 % and +0.37 %. Gate leakage, drawn from ``in`` and ``xa``, shifts the ratio by -0.1 % at
+  tt and -0.36 % at ff_hot.
+
+These figures come from a schematic-level sizing sweep with the kit's models (five corners, ideal
+200 nA input, 30 seeds at tt, 200 seeds for the finalists). The sweep's decks are scratch work and
+are not kept in the repository. A selection:
+
+.. list-table:: Candidates (schematic, least and greatest nominal error over the five corners, mismatch at tt)
+   :header-rows: 1
+
+   * - Form
+     - Main finger
+     - Cascode finger
+     - Fingers in, out
+     - Least / greatest nominal error (%)
+     - Mismatch sigma (%)
+     - Mean - 3 sigma / mean + 3 sigma (%)
+   * - simple mirror
+     - 2/10, four in series
+     - none
+     - 1, 2
+     - -1.07 (ss_cold) / +4.86 (fs_cold)
+     -
+     -
+   * - all gates on ``in``
+     - 2/10, four in series
+     - 10/10, four in series
+     - 3, 6
+     - -0.12 (fs_cold) / +0.83 (ff_hot)
+     - 0.47
+     - -0.98 / +1.81
+   * - all gates on ``in``
+     - 10/10, four in series
+     - 50/2
+     - 2, 4
+     - +0.01 (fs_cold) / +6.15 (ff_hot)
+     - 0.36
+     - -0.60 / +1.56
+   * - stacked diodes
+     - 10/10, four in series
+     - 10/10, one gate
+     - 2, 4
+     - -0.10 (ss_cold) / +1.79 (ff_hot)
+     - 0.36
+     - -1.08 / +1.10
+   * - stacked diodes
+     - 10/10, three in series
+     - 5/10, three in series
+     - 2, 4
+     - -0.13 (ss_cold) / +0.62 (ff_hot)
+     - 0.42
+     - -1.30 / +1.25
+   * - stacked diodes
+     - 10/10, four in series
+     - 5/10, four in series
+     - 2, 4
+     - -0.31 (ff_hot) / +0.12 (ff_hot)
+     - 0.37 (200 seeds)
+     - -1.19 / +1.00 (200 seeds)
+   * - stacked diodes
+     - 10/10, four in series
+     - 4/10, four in series
+     - 3, 6
+     - -0.22 (ff_hot) / +0.37 (ff_hot)
+     - 0.34 (200 seeds)
+     - -1.10 / +0.95 (200 seeds)
+   * - stacked diodes
+     - 10/10, four in series
+     - 4/10, four in series
+     - 4, 8
+     - -0.15 (fs_cold) / +0.67 (ff_hot)
+     - 0.31 (200 seeds)
+     - -1.00 / +0.86 (200 seeds)
+
+We chose three and six fingers with the 4 um cascode. Two and four fingers met both rows too, but
+their 30-seed figure on the kit cell of the tests reached -1.47 %, which leaves no room for the
+spread of a 30-sample estimate.
+
+Layout
+~~~~~~
+
+The cell is drawn by ``gauge_quad.mirror`` with ``stacked=True``. The main row is B A B B A B B A B,
+a common-centroid order, with one dummy finger at each end. The cascode row above it repeats the
+order, and each cascode finger stands on the drain of the main finger below it. The dummies of both
+rows have their gates, sources, drains and inner diffusions tied together and to the substrate tie
+ring, which is ``vss``. The poly bar of the cascode row is tied to the drain bus of A on Metal2 above
+the rows, which is ``in``. The drains of the three main A fingers are joined by a Metal2 track between
+the rows, and the left pad of the main poly bar is tied to that track, which makes MA a diode on
+``xa``. The drain bus of B is ``out``. The cell is 10399 um^2 (``cascode12.area_um2``, 468 um by
+22 um) with 771 fF of wiring capacitance (``cascode12.wiring_fF``). It is clean in the kit's DRC
+deck and matches its schematic in LVS (74 devices, 3 ports).
+
+Results
+~~~~~~~
+
+.. list-table:: cascode12 after extraction
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - ``cascode_ratio``, least and greatest over 0.3 V to VDD - 0.3 V (%)
+     - -1 to +1
+     - -0.12 / -0.05
+     - -0.11 / -0.01
+     - -0.22 / +0.37
+     - -0.12 / +0.19
+     - -0.15 / -0.09
+   * - ``cascode_mismatch``, mean - 3 sigma and mean + 3 sigma over 30 seeds at VDD/2 (%)
+     - -1.5 to +1.5
+     - -1.08 / +0.92
+     -
+     -
+     -
+     -
+
+The worst ratio error is +0.37 % at ff_hot with the output at VDD - 0.3 V, where MA and MB run at
+only 3 UT of drain voltage. The schematic gives the same figures within 0.01 %. The mismatch row is
+the tighter one, with 0.42 % of margin on the extracted netlist. The 200-seed schematic run gives
+-1.10 % and +0.95 %. Note that mismatch is measured at VDD/2 only, as for ``mirror12``.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The mismatch sigma expected from Pelgrom's law, with the kit's mismatch parameters (3.9 mV um for
+the threshold and 0.5 % um for the current factor of sg13_lv_nmos, read from the kit's mismatch
+library) and gm/Id of the main devices from an operating point, is
+
+    sigma = sqrt((gm/Id * 3.9 mV)^2 + (0.5 %)^2) / sqrt(W*L of the input) * sqrt(1/1 + 1/2)
+
+which gives 0.35 % for gm/Id = 25.6 /V and 1200 um^2 of main gate in the input. The 200-seed
+schematic run gives 0.33 %, and the 30-seed run of the sign-off 0.33 %. The cascodes add little,
+because a threshold error of MCB moves the drain of MB, which the saturated MB barely feels.
+
+The ratio error over the output range is estimated as
+
+    error(Vout) = -Igate / Iin + gds/Id (MB) * gds/gms (MCB) * (Vout - V(in))
+
+The first term is the gate current drawn from ``in`` and ``xa`` before the input current reaches MA.
+The second is the output conductance of the cascode: the output moves the source of MCB by gds/gms
+of MCB, and that moves the current of MB by its own gds/Id. At tt, gds/Id of a main finger is
+0.19 /V and gds/gms of a cascode finger is 1/200, which gives 0.097 %/V against 0.096 %/V in the
+simulation. At ff_hot they are 2.6 /V and 1/190, which gives 1.37 %/V against 1.08 %/V. The test
+``tests/test_cascode12.py`` repeats both estimates against a schematic simulation at tt and ff_hot,
+and fails when the slope differs by a factor of 1.5 or the error at either end of the range by a
+factor of 2, or when a sign disagrees. The slope estimate covers the middle of the range only. At
+the bottom, where the output cascode enters triode, it is not modelled.
