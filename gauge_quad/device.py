@@ -1,5 +1,3 @@
-"""Rows of MOS fingers from the kit's nmos and pmos PCells, with dummies at both ends."""
-
 import dataclasses
 from decimal import Decimal
 

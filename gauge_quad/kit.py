@@ -1,5 +1,3 @@
-"""Layers, grid, rule values and the SG13_dev PCells of the IHP SG13G2 kit."""
-
 import json
 import os
 import sys

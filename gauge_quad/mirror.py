@@ -1,5 +1,3 @@
-"""Ratioed current mirrors of any m:n of whole finger counts, simple or cascoded."""
-
 import dataclasses
 from decimal import Decimal
 from fractions import Fraction

@@ -1,5 +1,3 @@
-"""Straps, via stacks, pins and labels."""
-
 from decimal import Decimal
 
 import klayout.db as db

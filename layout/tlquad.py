@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gauge_quad import guard, kit, quad, route  # noqa: E402
 
 FINGER_WIDTH = Decimal("10")
-FINGER_LENGTH = Decimal("1")
-FINGERS = 32  # of each loop device
+FINGER_LENGTH = Decimal("1.8")
+FINGERS = 24  # of each loop device
 
 
 def build():

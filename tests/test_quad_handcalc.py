@@ -87,3 +87,70 @@ def test_loop_sigma_against_pelgrom(gm_over_id, tmp_path):
     assert len(set(samples)) == len(SEEDS)
     # 30 samples give the sigma to about +-13 %, so the band only has to catch a factor of 2.
     assert 0.5 < statistics.stdev(samples) / hand < 2
+
+
+# LAW ERROR
+
+# A point of the grid where the cold curvature of VSG(I) shows at tt: I1 = 260.5 nA, I2 = 156.6 nA,
+# I3 = 1.2 uA and I4 = 34 nA, with G at 0.20 V and the drains on vss (sweep index 449).
+POINT = 449
+CURRENTS = (260.54e-9, 156.60e-9, 1.2e-6, 260.54e-9 * 156.60e-9 / 1.2e-6)
+
+POINT_CONTROL = """
+.control
+set num_threads=1
+op
+let law_error = i(vd1) * i(vd2) / (i(vd3) * i(vd4)) - 1
+let current1 = v(i1)
+let current2 = v(i2)
+let current3 = v(i3)
+let gate = v(g)
+let drain = v(d1)
+print law_error current1 current2 current3 gate drain
+.endc
+"""
+
+DEVICE_DECK = """* one loop device with its source forced, gate at 0 V and drain at -0.2 V
+.lib {models}/cornerMOSlv.lib mos_tt
+.temp 27
+XM d 0 s s sg13_lv_pmos w={width}u l={length}u ng=1 m={fingers}
+Is 0 s 1n
+Vd d 0 -0.2
+.control
+set num_threads=1
+{sweeps}
+.endc
+.end
+"""
+
+
+def test_law_error_against_the_device_curve(tmp_path):
+    width, length, fingers = loop_device()
+    sweeps = []
+    for n, current in enumerate(CURRENTS):
+        sweeps.append(f"dc Is {current * 0.99} {current * 1.01} {current * 0.01}")
+        sweeps.append(f"let vsg{n} = v(s)[1]\nlet slope{n} = log(1.01 / 0.99) / (v(s)[2] - v(s)[0])\nprint vsg{n} slope{n}")
+    output = ngspice(DEVICE_DECK.format(models=MODELS, width=width, length=length, fingers=fingers, sweeps="\n".join(sweeps)),
+                     tmp_path / "device", kit=True)
+    vsg = [printed(output, f"vsg{n}") for n in range(4)]
+    slope = [printed(output, f"slope{n}") for n in range(4)]
+    assert all(len(value) == 1 for value in vsg + slope), output[-2000:]
+    vsg, slope = [value[0] for value in vsg], [value[0] for value in slope]
+
+    # The loop forces I1, I4 and I2 + I3 and splits B as I2(1 + x), I3 - I2*x, so that the source-gate
+    # voltages of the two sides sum alike; x follows from each device's gm/Id.
+    ratio = CURRENTS[1] / CURRENTS[2]
+    gap = vsg[0] + vsg[1] - vsg[2] - vsg[3]
+    x = -gap / (1 / slope[1] + ratio / slope[2])
+    hand = 100 * ((1 + x) / (1 - x * ratio) - 1)
+
+    text = bench("quad", f".lib {MODELS}/cornerMOSlv.lib mos_tt\n.temp 27").replace("Vk k 0 0", f"Vk k 0 {POINT}")
+    text = re.sub(r"^\.control.*?^\.endc", lambda match: POINT_CONTROL.strip(), text, flags=re.M | re.S)
+    output = ngspice(text, tmp_path / "quad", kit=True)
+    assert [printed(output, name) for name in ("current1", "current2", "current3", "gate", "drain")] == \
+        [[pytest.approx(value * 1e6, rel=1e-3)] for value in CURRENTS[:3]] + [[pytest.approx(0.2)], [0.0]]
+    simulated = printed(output, "law_error")
+    assert len(simulated) == 1
+    simulated = 100 * simulated[0]
+    assert simulated * hand > 0
+    assert 0.5 < simulated / hand < 2, (simulated, hand)

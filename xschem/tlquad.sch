@@ -6,10 +6,10 @@ S {}
 E {}
 T {Up-down PMOS translinear quad. M1 and M4 have their gates on g, M2 and M3 share the source b. Each device sits in a well tied to its own source. MDA, MDB and MDC are the dummies of each well.} -60 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
-l=1u
+l=1.8u
 w=10u
 ng=1
-m=32
+m=24
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -18,10 +18,10 @@ C {lab_pin.sym} 20 0 2 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 -30 2 0 {name=l3 lab=a}
 C {lab_pin.sym} 20 30 2 0 {name=l4 lab=d1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2
-l=1u
+l=1.8u
 w=10u
 ng=1
-m=32
+m=24
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -30,10 +30,10 @@ C {lab_pin.sym} 220 0 2 0 {name=l6 lab=b}
 C {lab_pin.sym} 220 -30 2 0 {name=l7 lab=b}
 C {lab_pin.sym} 220 30 2 0 {name=l8 lab=d2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M3
-l=1u
+l=1.8u
 w=10u
 ng=1
-m=32
+m=24
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -42,10 +42,10 @@ C {lab_pin.sym} 420 0 2 0 {name=l10 lab=b}
 C {lab_pin.sym} 420 -30 2 0 {name=l11 lab=b}
 C {lab_pin.sym} 420 30 2 0 {name=l12 lab=d3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4
-l=1u
+l=1.8u
 w=10u
 ng=1
-m=32
+m=24
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -54,7 +54,7 @@ C {lab_pin.sym} 620 0 2 0 {name=l14 lab=c}
 C {lab_pin.sym} 620 -30 2 0 {name=l15 lab=c}
 C {lab_pin.sym} 620 30 2 0 {name=l16 lab=d4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MDA
-l=1u
+l=1.8u
 w=10u
 ng=1
 m=4
@@ -66,7 +66,7 @@ C {lab_pin.sym} 820 0 2 0 {name=l18 lab=a}
 C {lab_pin.sym} 820 -30 2 0 {name=l19 lab=a}
 C {lab_pin.sym} 820 30 2 0 {name=l20 lab=a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MDB
-l=1u
+l=1.8u
 w=10u
 ng=1
 m=4
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1020 0 2 0 {name=l22 lab=b}
 C {lab_pin.sym} 1020 -30 2 0 {name=l23 lab=b}
 C {lab_pin.sym} 1020 30 2 0 {name=l24 lab=b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MDC
-l=1u
+l=1.8u
 w=10u
 ng=1
 m=4
