@@ -14,14 +14,17 @@ of work is medium or low.
 Findings of the first review
 ----------------------------
 
-Only the library core (``gauge_quad.kit``, ``device``, ``mirror``, ``guard`` and ``route``) and the
-test cell ``mirror12`` with its benches ``mirror`` and ``mirror_mc`` are built. The quad, the sizing
-module, the squarer, the multiplier, the reference and the own layout checks are not.
+The library core (``gauge_quad.kit``, ``device``, ``mirror``, ``pair``, ``quad``, ``guard`` and
+``route``) and the test cells ``mirror12``, ``tlquad`` and ``cascode12`` with their benches are
+built. The sizing module, the squarer, the multiplier, the reference and the own layout checks are
+not.
 
 The ``mirror12`` figures in the table come from ``signoff run signoff/primitives.toml`` on the
 extracted netlist of ``mirror12``, at the commit that made each unit three gates of W = 6 um and
 L = 8.3 um in series. We repeated that run on a copy of the commit's files and got the same figures.
-DRC and LVS are clean in that run.
+The ``tlquad`` and ``cascode12`` figures come from the same command at the commit that drew
+``tlquad`` at 24 fingers of W = 10 um and L = 1.8 um, and ``doc/primitives.rst`` gives them corner by
+corner. DRC and LVS are clean in both runs.
 
 .. list-table:: Findings of "Design review of the plan"
    :header-rows: 1
@@ -84,7 +87,11 @@ DRC and LVS are clean in that run.
        corner in ``sizing``.
      - The stack check of ``sizing`` at all five corners with a case just past each inequality,
        and the quad bench at every corner.
-     - open (the tlquad cell for the quad stack, the sizing module for the stack check)
+     - Quad stack measured, and two inequalities fail. The ``quad`` bench runs G at 0.20 V and
+       0.25 V with the drains on vss and at G - 0.1 V at all five corners, and prints the stack.
+       At ss_cold and 1.08 V the feeds of B keep 0.092 V. At ff_hot, with the drains at G - 0.1 V,
+       M1 and M4 keep 0.11 V of VSD at 25 nA and leave saturation. The stack check of ``sizing`` is
+       open (the sizing module).
    * - L3, NMOS copies whose drain moves
      - An NMOS copy at 200 nA changes by 6 % to 8 % over 0.3 V of drain, which puts -46 nA to
        -67 nA on the output through the pedestal copies.
@@ -92,9 +99,11 @@ DRC and LVS are clean in that run.
      - Copies of pedestal currents are cascoded, and ``mirror12`` is drawn as the PMOS mirror that
        makes the pedestal.
      - The mirror bench over the whole output range, and a bench of the cascoded NMOS copy.
-     - PMOS half covered. ``mirror12`` holds -0.55 % to +0.24 % from 0.3 V to VDD - 0.3 V at all
-       five corners (worst at ff_hot), and -0.59 % to +0.64 % at mean +- 3 sigma over 30 seeds at
-       tt. The cascoded NMOS copy is open (the tlquad cell).
+     - Covered. ``mirror12`` holds -0.55 % to +0.24 % from 0.3 V to VDD - 0.3 V at all five corners
+       (worst at ff_hot), and -0.59 % to +0.64 % at mean +- 3 sigma over 30 seeds at tt. The
+       cascoded NMOS copy ``cascode12`` holds -0.22 % to +0.37 % over the same range (worst at
+       ff_hot) and -1.08 % to +0.92 % over 30 seeds, in the own rows ``cascode_ratio`` and
+       ``cascode_mismatch``.
    * - L4, a fault that cannot be caught yet
      - While the offset row fails, the 2:1 mirror drawn 1:1 turns no passing item into a failing
        one, so its fault entry shows nothing.
@@ -115,8 +124,10 @@ DRC and LVS are clean in that run.
        the loop gains.
      - The reference's dc bench over the new range, its startup bench at ff_hot, the quad bench
        over the new range, and the noise estimate against ``.noise``.
-     - open (the tlquad cell for the quad range, the sizing module for the noise weights, the
-       reference for the start-up and the load range, the multiplier for the pedestal)
+     - Quad range measured. The ``quad`` bench covers loop currents from 25 nA to 1.2 uA, and both
+       law rows are missed after extraction (3.14 % and 3.10 %, both at ss_cold). The rest is open
+       (the sizing module for the noise weights, the reference for the start-up and the load range,
+       the multiplier for the pedestal).
    * - O1, the noise bench reads zero
      - With ``iout`` held by an ideal source, ``.noise`` of that node reads exactly 0 and meets
        the 1 pA/sqrt(Hz) row. ngspice-45 refuses ``.noise`` on a current.
@@ -160,7 +171,11 @@ DRC and LVS are clean in that run.
      - A binding project row of 0.5 % over 34 nA to 1.2 uA with real drain voltages. The locked
        row stays.
      - The quad bench against the ideal 21 by 21 grid at tt.
-     - open (the tlquad cell)
+     - Row written and measured, not met. The own row ``quad_law_squarer`` (0.5 % over 34 nA to
+       1.2 uA, drains on vss and at G - 0.1 V) reads 3.10 % at ss_cold after extraction and is
+       recorded as out of reach with three attempts in ``doc/records``. The finding's -0.27 % at
+       W = 200 um and L = 2 um is the error of I4 at zero input. A scratch run of the quad at that
+       size and point gives a law error of +0.25 %, which is I4 low by 0.25 %.
 
 Cases of the second review
 --------------------------

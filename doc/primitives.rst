@@ -165,6 +165,270 @@ end point, times the VSD difference, plus the leakage offset. The test ``tests/t
 repeats both estimates against a schematic simulation and fails when the two differ by a factor of 2
 or disagree in sign.
 
+tlquad
+------
+
+``tlquad`` is one up-down translinear quad of sg13_lv_pmos, the loop at the heart of every squarer.
+M1 and M4 have their gates on ``g`` and their sources on ``a`` and ``c``. M2 (gate ``a``) and M3
+(gate ``c``) share the source ``b``. Around the loop the source-gate voltages add as
+VSG1 + VSG2 = VSG3 + VSG4, so in weak inversion I1*I2 = I3*I4. Each device sits in an n-well tied to
+its own source, so that no device sees body effect.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Normal operation
+   * - ``g``
+     - gate bias of M1 and M4
+     - 0.20 V to 0.25 V, a generated bias
+   * - ``a``, ``c``
+     - sources and wells of M1 and M4, gates of M2 and M3
+     - I1 and I4 fed in from vdd
+   * - ``b``
+     - common source and well of M2 and M3
+     - I2 + I3 fed in from vdd
+   * - ``d1`` to ``d4``
+     - drains
+     - from vss up to G - 0.1 V
+   * - ``vss``
+     - substrate tie ring
+     - 0 V
+
+Benches
+~~~~~~~
+
+The ``quad`` bench forces I1 into ``a``, I4 = I1*I2/I3 into ``c`` and I2 + I3 into ``b``, each from
+vdd, and lets the loop split the current of ``b``. I1, I2 and I3 each take nine levels, 25 nA and
+then 34 nA to 1.2 uA in equal ratios, and every point whose I4 also lies in 25 nA to 1.2 uA counts
+(461 points). All four drain currents are measured. The sweep repeats at G = 0.20 V and 0.25 V,
+with the four drains on vss and at G - 0.1 V, the highest that the squarer's sinks may leave them.
+``law_error_pct`` is the greatest \|I1*I2/(I3*I4) - 1\| over the whole grid, and
+``squarer_law_error_pct`` the same over points with all four currents from 34 nA up. The bench also
+prints the stack: the highest ``a``, ``b`` and ``c``, the least headroom vdd - V(b) left to the
+feeds, and the least VSG and VSD of M1 and M4. A sweep that loses points adds 1000 % to both
+figures, so that it cannot pass.
+
+The ``quad_mc`` bench runs one operating point a mismatch sample, with all four currents at 200 nA,
+G at 0.22 V and the drains at 0.12 V, and prints the signed loop error.
+
+Sizing
+~~~~~~
+
+Every loop device is 24 fingers of W = 10 um and L = 1.8 um (W = 240 um, W/L = 133,
+W*L = 432 um^2). No size meets the law rows. The two ends of the current range pull W/L in opposite
+directions:
+
+* **Cold corners, 1.2 uA.** At ss_cold and fs_cold a device of W/L near 130 is in moderate inversion
+  at 1.2 uA, and the curvature of VSG(I) costs about 3 %. The worst point is I1 = 1.2 uA, I2 = 25 nA,
+  I3 = 157 nA, I4 = 192 nA. A larger W/L helps here.
+* **Hot corners, 25 nA to 34 nA.** At ff_hot the least VSG of M1 and M4 falls to 10 mV, so with the
+  drains at G - 0.1 V the least VSD is 0.11 V, 3.6 UT at 85 C, and M4 leaves saturation. The drain
+  junction leakage along the gate edge (about 0.4 nA for 160 um of width at 85 C) adds to the small
+  currents as well, and it scales with W. A smaller W/L and a smaller W help here.
+* **Mismatch.** The ``quad_mismatch`` row needs W*L of about 170 um^2 or more, and W*L = W^2/(W/L),
+  so the two conditions above cannot be had with a small device either.
+
+The sizes come from a schematic sweep with the kit's models of 1303 sizes (W from 20 um to 640 um,
+L from 0.3 um to 4 um, finger widths from 2 um to 10 um), through the ``quad`` and ``quad_mc``
+benches with a scratch cell. The sweep's scripts are scratch work and are not kept in the
+repository. Its best worst-corner figure was 2.78 % for ``law_error_pct`` and 2.33 % for
+``squarer_law_error_pct``, both at sizes that miss the mismatch row. Since neither law row can be
+met, we chose the size for the margin of the mismatch row, at a cost of 0.3 % on the locked law row
+against the sweep's best. A selection:
+
+.. list-table:: Candidates (schematic; law figures at tt / ss_cold / ff_hot / sf_hot / fs_cold; mismatch at tt, seeds 1 to 30)
+   :header-rows: 1
+
+   * - Fingers x W / L (um)
+     - W*L (um^2)
+     - ``law_error_pct`` (%)
+     - ``squarer_law_error_pct`` (%)
+     - Mean - 3 sigma / mean + 3 sigma (%)
+   * - 8 x 10 / 0.65
+     - 52
+     - 2.02 / 2.78 / 2.82 / 1.99 / 2.73
+     - 2.02 / 2.77 / 2.38 / 1.84 / 2.73
+     - -5.14 / +4.72
+   * - 12 x 10 / 0.8
+     - 96
+     - 1.56 / 2.29 / 3.25 / 2.01 / 2.25
+     - 1.56 / 2.28 / 2.33 / 1.56 / 2.24
+     - -3.80 / +3.51
+   * - 64 x 5 / 0.8
+     - 256
+     - 0.76 / 0.49 / 10.33 / 5.31 / 0.49
+     - 0.49 / 0.49 / 7.01 / 3.72 / 0.49
+     - -2.37 / +2.24
+   * - 20 x 10 / 1.5
+     - 300
+     - 1.96 / 3.04 / 2.99 / 1.91 / 2.99
+     - 1.96 / 3.02 / 2.07 / 1.45 / 2.97
+     - -2.18 / +2.02
+   * - 24 x 10 / 1.53
+     - 367
+     - 1.55 / 2.50 / 3.62 / 2.32 / 2.45
+     - 1.55 / 2.48 / 2.47 / 1.61 / 2.43
+     - -1.98 / +1.83
+   * - 24 x 10 / 1.8 (drawn)
+     - 432
+     - 1.99 / 3.13 / 3.12 / 2.12 / 3.08
+     - 1.99 / 3.10 / 2.14 / 1.47 / 3.05
+     - -1.83 / +1.69
+   * - 24 x 10 / 2.0
+     - 480
+     - 2.32 / 3.59 / 2.86 / 2.10 / 3.53
+     - 2.32 / 3.56 / 2.02 / 1.51 / 3.50
+     - -1.73 / +1.60
+   * - 64 x 10 / 4.0
+     - 2560
+     - 1.62 / 2.75 / 6.13 / 5.66 / 2.67
+     - 1.62 / 2.72 / 4.18 / 3.82 / 2.65
+     - -0.78 / +0.72
+
+The three attempts on the project's own row are kept as records in ``doc/records`` and named in the
+row's ``out_of_reach``: wide and short devices (64 x 5 / 0.8, which holds 0.5 % at the cold corners
+and tt only), long devices at moderate W/L (24 x 10 / 2.0, best at ff_hot), and the valley between
+the two (24 x 10 / 1.53).
+
+Stack
+~~~~~
+
+.. list-table:: Stack of the drawn cell (``signoff sim signoff/primitives.toml quad`` on the extracted netlist, least or greatest over the grid)
+   :header-rows: 1
+
+   * - Corner
+     - Highest ``a`` and ``c`` (V)
+     - Highest ``b`` (V)
+     - vdd - V(b) (V)
+     - Least VSG of M1, M4 (V)
+     - Least VSD of M1, M4 (V)
+   * - tt, 1.20 V
+     - 0.517
+     - 0.784
+     - 0.416
+     - 0.145
+     - 0.245
+   * - ss_cold, 1.08 V
+     - 0.619
+     - 0.988
+     - 0.092
+     - 0.275
+     - 0.375
+   * - ff_hot, 1.08 V
+     - 0.410
+     - 0.569
+     - 0.511
+     - 0.010
+     - 0.112
+   * - sf_hot, 1.32 V
+     - 0.434
+     - 0.618
+     - 0.702
+     - 0.035
+     - 0.136
+   * - fs_cold, 1.32 V
+     - 0.596
+     - 0.942
+     - 0.378
+     - 0.252
+     - 0.352
+
+Two stack inequalities of the plan fail here. At ss_cold and 1.08 V the feeds of ``b`` keep only
+0.092 V, less than the 0.1 V to 0.2 V that a current source from vdd needs. At ff_hot the drains of
+M1 and M4 at G - 0.1 V leave 0.11 V of VSD at 25 nA, which is not saturation at 85 C. The squarer
+must therefore hold the drains of M1 and M4 lower than G - 0.1 V, and its feeds need either a lower
+G at ss_cold or a loop that does not run 1.2 uA in M2 or M3 there.
+
+Layout
+~~~~~~
+
+M1 and M4 are each split into two halves of 12 fingers, and the wells are placed left to right as
+M1, M4, M2 with M3, M4, M1, so that all four devices share one centroid. Each half is one row with a
+dummy finger at each end, a poly bar on ``g`` above and a drain bus on Metal2 below, inside its own
+n-well and ntap ring, which is its source (``a`` or ``c``). M2 and M3 form a two-row cross in the
+middle well, drawn by ``gauge_quad.pair``: the bottom row is A B A B ..., the top row is its mirror
+image, and the top row is placed upside down, so that the gate heads of both rows face a channel
+of four gate buses between them. A Metal3 riser at each end of the pair joins the buses of one net.
+The sources of every group run to their ntap ring. The nets leave on Metal3 stubs to Metal4 tracks
+above (``g``, ``a``, ``c``, ``b``) and below (``d1``, ``d4``, ``d2``, ``d3``) the wells, and a
+substrate tie ring (``vss``) closes the cell. Wells at different potentials keep 2.4 um between
+their tie rings.
+
+The cell is 12163 um^2 (``tlquad.area_um2``) with 750 fF of wiring capacitance
+(``tlquad.wiring_fF``). It is clean in the kit's DRC deck and matches its schematic in LVS
+(7 devices once parallel fingers are merged, 9 ports).
+
+Results
+~~~~~~~
+
+.. list-table:: tlquad after extraction (``signoff run signoff/primitives.toml``)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - ``quad_law`` (%)
+     - at most 2
+     - 2.00
+     - 3.14
+     - 3.04
+     - 2.02
+     - 3.09
+   * - ``quad_law_squarer``, own row (%)
+     - at most 0.5
+     - 2.00
+     - 3.10
+     - 2.08
+     - 1.43
+     - 3.06
+   * - ``quad_mismatch``, mean - 3 sigma and mean + 3 sigma over 30 seeds (%)
+     - -3 to +3
+     - -2.57 / +2.21
+     -
+     -
+     -
+     -
+
+Both law rows are missed and stay open in ``signoff/pending``. The mismatch row is met with 0.43 %
+of margin. On the extracted netlist every finger draws its own mismatch, and the 30 seeds give a
+sigma of 0.80 %, against 0.59 % on the schematic's one instance a device. The schematic gave 0.71 %
+over 200 seeds, so the extracted figure lies at the high end of what 30 samples scatter.
+
+Along the class-A squarer's own path (I1 = I2 = u + IC, I3 = 800 nA, I4 = (u + IC)^2/800 nA) the
+drawn size does better than on the grid. At tt, with G at 0.22 V and the drains on vss, a scratch run
+of the schematic gives +0.18 % at zero input (I4 = 400 nA), +0.12 % at I4 = 1166 nA and +1.0 % at
+I4 = 34 nA. The plan's finding O5 quotes -0.27 % for W = 200 um and L = 2 um at zero input, as the
+error of I4. The same scratch run at that size gives a law error of +0.25 %, which is I4 low by
+0.25 %, so the two agree in size and sense.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The loop error over mismatch expected from Pelgrom's law, with the kit's parameters (2.2 mV um for
+the threshold and 0.33 % um for the current factor of sg13_lv_pmos, read from the kit's mismatch
+library) and gm/Id = 31.7 /V at 200 nA from an operating point, is
+
+    sigma = 2 * sqrt((gm/Id * 2.2 mV)^2 + (0.33 %)^2) / sqrt(W*L of a device)
+
+because the four equal currents add in quadrature. That gives 0.67 % for 432 um^2. The schematic
+gives 0.59 % over seeds 1 to 30 and 0.71 % over 200 seeds, and the extracted 30 seeds 0.80 %.
+
+The law error at one grid point at tt (I1 = 260.5 nA, I2 = 156.6 nA, I3 = 1.2 uA, I4 = 34 nA,
+G = 0.20 V, drains on vss) is estimated from one device's VSG(I) and gm/Id at the four currents.
+The loop splits ``b`` as I2(1 + x) and I3 - I2*x, where
+
+    x = -(VSG1 + VSG2 - VSG3 - VSG4) / (Id/gm at I2 + (I2/I3) * Id/gm at I3)
+
+and the law error is (1 + x)/(1 - x*I2/I3) - 1. The device curve gives +1.900 %, and the quad
++1.901 % at the same point. ``tests/test_quad_handcalc.py`` repeats both comparisons on the
+schematic and fails when the two differ by a factor of 2 or in sign.
+
 cascode12
 ---------
 

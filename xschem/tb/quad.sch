@@ -66,9 +66,16 @@ let node_a_max_v = vecmax(v(a) * wide)
 let node_b_max_v = vecmax(v(b) * wide)
 let node_c_max_v = vecmax(v(c) * wide)
 let feed_headroom_min_v = vecmin((v(vdd) - v(b)) * wide + 10 * (1 - wide))
+let sg1 = v(a) - v(g)
+let sg4 = v(c) - v(g)
+let sd1 = v(a) - v(d1)
+let sd4 = v(c) - v(d4)
+let source_gate_min_v = vecmin(((sg1 lt sg4) * sg1 + (sg1 ge sg4) * sg4) * wide + 10 * (1 - wide))
+let source_drain_min_v = vecmin(((sd1 lt sd4) * sd1 + (sd1 ge sd4) * sd4) * wide + 10 * (1 - wide))
 print points
 print law_error_pct
 print squarer_law_error_pct
 print node_a_max_v node_b_max_v node_c_max_v feed_headroom_min_v
+print source_gate_min_v source_drain_min_v
 .endc
 "}

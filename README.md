@@ -35,8 +35,10 @@ CI (`.ci/run`) installs what it uses, runs `make test` from a clean clone and pr
 | Cell | Contains | Signed off in |
 |---|---|---|
 | `mirror12` | 1:2 PMOS mirror at 200 nA, common-centroid, dummies, n-well and substrate tie rings | `signoff/primitives.toml` |
+| `tlquad` | up-down PMOS translinear quad, each device in a well tied to its source, M1 and M4 split about a two-row cross of M2 and M3 | `signoff/primitives.toml` |
+| `cascode12` | 1:2 cascoded NMOS copy at 200 nA, drawn as two stacked diodes, substrate tie ring | `signoff/primitives.toml` |
 
-The design notes are in `doc/`: `primitives.rst` for the test cells, `design_review.rst` for the project's review table. Open items, with their reasons, are in `signoff/pending`.
+The design notes are in `doc/`: `primitives.rst` for the test cells, `design_review.rst` for the project's review table, and `records/` for the recorded attempts behind a row that is out of reach. Open items, with their reasons, are in `signoff/pending`.
 
 ## Repository
 
