@@ -1,3 +1,4 @@
+import argparse
 import json
 import os
 import sys
@@ -160,3 +161,13 @@ def check_finger(width, length, what="finger"):
     if not on_grid(length):
         raise KitError(f"{what} length {length} um is off the {DEVICE_GRID} um grid")
     return width, length
+
+
+def write_main(build, description):
+    """Command line of a layout generator: write the layout that build() returns to the GDS path given."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds", type=Path)
+    args = parser.parse_args()
+    layout, top = build()
+    args.gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(args.gds))

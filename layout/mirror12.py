@@ -1,6 +1,3 @@
-"""Generator of mirror12, the 1:2 PMOS mirror that makes the multiplier's pedestal current."""
-
-import argparse
 import sys
 from decimal import Decimal
 from pathlib import Path
@@ -37,14 +34,5 @@ def build():
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", type=Path)
-    args = parser.parse_args()
-    layout, top = build()
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.gds))
-
-
 if __name__ == "__main__":
-    main()
+    kit.write_main(build, "Write the layout of mirror12, the 1:2 PMOS mirror that makes the pedestal current.")

@@ -1,4 +1,3 @@
-import argparse
 import sys
 from decimal import Decimal
 from pathlib import Path
@@ -29,14 +28,5 @@ def build():
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write the tlquad test cell as GDS.")
-    parser.add_argument("gds", type=Path)
-    args = parser.parse_args()
-    layout, top = build()
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(args.gds))
-
-
 if __name__ == "__main__":
-    main()
+    kit.write_main(build, "Write the layout of tlquad, the up-down PMOS translinear quad.")

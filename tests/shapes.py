@@ -88,3 +88,16 @@ def labelled(cell, metal, name):
             spot = shape.text.trans.disp
             return db.Region(db.Box(spot, spot).enlarged(1, 1))
     raise AssertionError(f"no label {name} on Metal{metal}")
+
+
+def pin_labels(cell, metals):
+    """Sorted (name, metal) of every label on the given metals, each checked to sit on its pin and its metal."""
+    labels = []
+    for metal in metals:
+        for shape in cell.shapes(cell.layout().layer(*kit.LABELS[metal])).each():
+            labels.append((shape.text.string, metal, shape.text.trans.disp))
+    for name, metal, spot in labels:
+        point = db.Region(db.Box(spot, spot).enlarged(1, 1))
+        assert point.inside(region(cell, kit.PINS[metal])).count() == 1, name
+        assert point.inside(region(cell, kit.METALS[metal]).merged()).count() == 1, name
+    return sorted((name, metal) for name, metal, spot in labels)

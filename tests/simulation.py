@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -73,3 +74,19 @@ def ngspice(deck, folder, name="deck.spice", kit=False):
 
 def printed(output, name):
     return [float(value) for value in re.findall(rf"^{name} = ({NUMBER})\s*$", output, re.M)]
+
+
+def mismatch_parameter(name):
+    """A parameter of the kit's MOS mismatch library."""
+    text = (kit_folder() / "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib").read_text()
+    return float(re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.M).group(1))
+
+
+def seed_samples(run, seeds, workers=4):
+    """The one figure that run(seed) prints for each seed; every seed must give one, and each its own."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(run, seeds))
+    assert all(len(result) == 1 for result in results)
+    samples = [result[0] for result in results]
+    assert len(set(samples)) == len(seeds)
+    return samples

@@ -1,7 +1,6 @@
 import math
 import re
 import statistics
-from concurrent.futures import ThreadPoolExecutor
 from string import Template
 
 import klayout.db as db
@@ -10,8 +9,8 @@ import pytest
 from conftest import ROOT, generator
 from gauge_quad import kit, mirror
 from gauge_quad.kit import KitError
-from shapes import gates, region
-from simulation import BENCHES, CASES, elements, kit_folder, ngspice, printed
+from shapes import conductors, gates, labelled, net, pin_labels, region
+from simulation import BENCHES, CASES, elements, kit_folder, mismatch_parameter, ngspice, printed, seed_samples
 
 MODELS = kit_folder() / "libs.tech/ngspice/models"
 KIT_CELL = (CASES / "cascode12_kit.spice").read_text()
@@ -44,41 +43,6 @@ def on_bar(top, row):
     return [over.interacting(poly.interacting(db.Region(gate))).count() > len(row) // fingers for gate in row]
 
 
-def layers(top):
-    found = {name: region(top, pair).merged() for name, pair in
-             (("metal2", kit.METAL2), ("metal1", kit.METAL1), ("poly", kit.GATPOLY))}
-    found["diffusion"] = (region(top, kit.ACTIV) - region(top, kit.GATPOLY)).merged()
-    found["via1"] = region(top, kit.VIA1)
-    found["contacts"] = region(top, kit.CONT)
-    return found
-
-
-def net(found, layer, seed):
-    """Every piece of the net that holds seed on layer, by layer."""
-    pieces = {name: db.Region() for name in ("metal2", "metal1", "poly", "diffusion")}
-    pieces[layer] = found[layer].interacting(seed)
-    while True:
-        before = sum(piece.count() for piece in pieces.values())
-        vias = found["via1"].interacting(pieces["metal2"]) + found["via1"].interacting(pieces["metal1"])
-        pieces["metal2"] = found["metal2"].interacting(vias + pieces["metal2"])
-        pieces["metal1"] = found["metal1"].interacting(vias + pieces["metal1"])
-        contacts = found["contacts"].interacting(pieces["metal1"])
-        for lower in ("poly", "diffusion"):
-            contacts += found["contacts"].interacting(pieces[lower]) & found[lower]
-        for name in ("metal1", "poly", "diffusion"):
-            pieces[name] = found[name].interacting((contacts & found[name]) + pieces[name])
-        if sum(piece.count() for piece in pieces.values()) == before:
-            return pieces
-
-
-def label(top, metal, name):
-    for shape in top.shapes(top.layout().layer(*kit.LABELS[metal])).each():
-        if shape.text.string == name:
-            spot = shape.text.trans.disp
-            return db.Region(db.Box(spot, spot).enlarged(1, 1))
-    raise AssertionError(f"no label {name} on Metal{metal}")
-
-
 def row_box(row):
     box = db.Box()
     for gate in row:
@@ -93,15 +57,7 @@ def in_row(pieces, row):
 
 def test_pins_are_labelled_on_their_metal(cascode12):
     module, top = cascode12
-    labels = []
-    for metal in (1, 2):
-        for shape in top.shapes(top.layout().layer(*kit.LABELS[metal])).each():
-            labels.append((shape.text.string, metal, shape.text.trans.disp))
-    assert sorted((name, metal) for name, metal, spot in labels) == [("in", 2), ("out", 2), ("vss", 1)]
-    for name, metal, spot in labels:
-        point = db.Region(db.Box(spot, spot).enlarged(1, 1))
-        assert point.inside(region(top, kit.PINS[metal])).count() == 1, name
-        assert point.inside(region(top, kit.METALS[metal]).merged()).count() == 1, name
+    assert pin_labels(top, (1, 2)) == [("in", 2), ("out", 2), ("vss", 1)]
 
 
 def test_rows_have_dummies_at_both_ends(cascode12):
@@ -129,16 +85,16 @@ def test_drawn_sizes_are_the_schematic_sizes(cascode12):
 
 def test_connections(cascode12):
     module, top = cascode12
-    found = layers(top)
+    found = conductors(top)
     main, cascode = rows(top)
     gates_per_finger = len(main) // region(top, kit.ACTIV).merged().interacting(db.Region(main)).count()
     schematic = {prefix: sum(1 for name in SCHEMATIC if re.fullmatch(rf"{prefix}\d+", name)) for prefix in ("MA", "MB")}
 
-    source = net(found, "metal2", label(top, 2, "in"))
-    sink = net(found, "metal2", label(top, 2, "out"))
-    ground = net(found, "metal1", label(top, 1, "vss"))
-    bar = found["poly"].interacting(db.Region(main[len(main) // 2]))
-    joint = net(found, "poly", bar)
+    source = net(found, kit.METAL2, labelled(top, 2, "in"))
+    sink = net(found, kit.METAL2, labelled(top, 2, "out"))
+    ground = net(found, kit.METAL1, labelled(top, 1, "vss"))
+    bar = found[kit.GATPOLY].interacting(db.Region(main[len(main) // 2]))
+    joint = net(found, kit.GATPOLY, bar)
 
     # Drains of the cascodes on in and out, in the ratio of the schematic
     assert (in_row(source, cascode), in_row(sink, cascode)) == (3, 6)
@@ -147,19 +103,19 @@ def test_connections(cascode12):
     assert in_row(source, main) == in_row(sink, main) == 0
 
     # Cascode gates on in, main gates on the joined drains of A, none on out
-    assert source["poly"].interacting(db.Region(cascode)).count() == 1
-    assert db.Region(cascode).interacting(source["poly"]).count() == 36
-    assert source["poly"].interacting(db.Region(main)).is_empty()
-    assert sink["poly"].is_empty()
-    assert db.Region(main).interacting(joint["poly"]).count() == 36
+    assert source[kit.GATPOLY].interacting(db.Region(cascode)).count() == 1
+    assert db.Region(cascode).interacting(source[kit.GATPOLY]).count() == 36
+    assert source[kit.GATPOLY].interacting(db.Region(main)).is_empty()
+    assert sink[kit.GATPOLY].is_empty()
+    assert db.Region(main).interacting(joint[kit.GATPOLY]).count() == 36
     assert (in_row(joint, main), in_row(joint, cascode)) == (3, 3)
 
     # Sources of the main row and every dummy on the substrate ring
-    assert ground["poly"].interacting(bar).is_empty()
+    assert ground[kit.GATPOLY].interacting(bar).is_empty()
     assert in_row(ground, main) == 9 + 2 * 5
     assert in_row(ground, cascode) == 2 * 5
     for first, second in ((source, sink), (source, joint), (sink, joint), (ground, source), (ground, sink), (ground, joint)):
-        assert (first["metal1"] & second["metal1"]).is_empty()
+        assert (first[kit.METAL1] & second[kit.METAL1]).is_empty()
 
 
 @pytest.mark.parametrize("arguments", [{}, {"cascode_width": 1, "diode": False}], ids=["no cascode", "no diode"])
@@ -211,11 +167,6 @@ def test_kit_cell_is_the_schematic():
         parts = [part for name, part in SCHEMATIC.items() if re.fullmatch(rf"M{prefix}\d+", name)]
         assert len(drawn) == len(parts) > 0, prefix
         assert set(drawn) == {(part["w"], part["l"]) for part in parts}, prefix
-
-
-def mismatch_parameter(name):
-    text = (MODELS / "sg13g2_moslv_mismatch.lib").read_text()
-    return float(re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.M).group(1))
 
 
 def models(corner, seed=None):
@@ -315,11 +266,7 @@ def test_mismatch_sigma_against_pelgrom(tmp_path):
     spread = math.hypot(gm_over_id * threshold, mobility) / math.sqrt(area)
     hand = 100 * spread * math.sqrt(1 + 1 / 2)
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        results = list(pool.map(lambda seed: seed_error(tmp_path, seed), SEEDS))
-    assert all(len(result) == 1 for result in results)
-    samples = [result[0] for result in results]
-    assert len(set(samples)) == len(SEEDS)
+    samples = seed_samples(lambda seed: seed_error(tmp_path, seed), SEEDS, workers=3)
     # The 30 fixed seeds give the sigma to about 13 %, so the band is narrower than a factor of 1.5.
     assert 0.67 < statistics.stdev(samples) / hand < 1.5
 

@@ -2,20 +2,12 @@ import klayout.db as db
 
 from gauge_quad import kit
 
-from shapes import bus_drains, bus_on_gates, gates, region, tied_gates
+from shapes import bus_drains, bus_on_gates, gates, pin_labels, region, tied_gates
 
 
 def test_pins_are_labelled_on_their_metal(mirror12):
     module, top = mirror12
-    labels = []
-    for metal in (1, 2):
-        for shape in top.shapes(top.layout().layer(*kit.LABELS[metal])).each():
-            labels.append((shape.text.string, metal, shape.text.trans.disp))
-    assert sorted((name, metal) for name, metal, spot in labels) == [("in", 2), ("out", 2), ("vdd", 1), ("vss", 1)]
-    for name, metal, spot in labels:
-        point = db.Region(db.Box(spot, spot).enlarged(1, 1))
-        assert point.inside(region(top, kit.PINS[metal])).count() == 1, name
-        assert point.inside(region(top, kit.METALS[metal]).merged()).count() == 1, name
+    assert pin_labels(top, (1, 2)) == [("in", 2), ("out", 2), ("vdd", 1), ("vss", 1)]
 
 
 def test_gate_count_and_split(mirror12):

@@ -1,11 +1,10 @@
 import math
 import re
 import statistics
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from simulation import CASES, ROOT, bench_deck, elements, kit_folder, ngspice, printed
+from simulation import CASES, ROOT, bench_deck, elements, kit_folder, mismatch_parameter, ngspice, printed, seed_samples
 
 MODELS = kit_folder() / "libs.tech/ngspice/models"
 KIT_CELL = (CASES / "mirror12_kit.spice").read_text()
@@ -30,11 +29,6 @@ dc Vhold 0.3 0.9 0.01
 wrdata sweep.txt i(Vout_sense) i(Vin_sense)
 .endc
 """
-
-
-def mismatch_parameter(name):
-    text = (MODELS / "sg13g2_moslv_mismatch.lib").read_text()
-    return float(re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.M).group(1))
 
 
 def unit_area():
@@ -84,11 +78,7 @@ def test_mismatch_sigma_against_pelgrom(nominal, tmp_path):
     spread = math.hypot(nominal["gm_over_id"] * threshold / math.sqrt(area), mobility / math.sqrt(area))
     hand = 100 * spread * math.sqrt(1 / UNITS + 1 / (2 * UNITS))
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        results = list(pool.map(lambda seed: seed_error(tmp_path, seed), SEEDS))
-    assert all(len(result) == 1 for result in results)
-    samples = [result[0] for result in results]
-    assert len(set(samples)) == len(SEEDS)
+    samples = seed_samples(lambda seed: seed_error(tmp_path, seed), SEEDS)
     # 30 samples give the sigma to about +-13 %, so the band only has to catch a factor of 2.
     assert 0.5 < statistics.stdev(samples) / hand < 2
 

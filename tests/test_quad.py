@@ -4,7 +4,7 @@ import pytest
 from gauge_quad import device, kit, quad
 from gauge_quad.kit import KitError
 
-from shapes import conductors, gates, labelled, net, region
+from shapes import conductors, gates, labelled, net, pin_labels, region
 
 NETS = ("g", "a", "b", "c", "d1", "d2", "d3", "d4")
 
@@ -36,6 +36,11 @@ def read_wells(cell):
                 fingers[key] = fingers.get(key, 0) + 1
         wells.append((tuple(ties), fingers))
     return wells
+
+
+def test_pins_are_labelled_on_their_metal(tlquad):
+    module, top = tlquad
+    assert pin_labels(top, (1, 2, 3, 4)) == sorted([(name, 4) for name in NETS] + [("vss", 1)])
 
 
 def test_each_device_sits_in_a_well_tied_to_its_source(tlquad):

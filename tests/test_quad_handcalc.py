@@ -1,11 +1,10 @@
 import math
 import re
 import statistics
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from simulation import ROOT, elements, kit_folder, ngspice, printed
+from simulation import ROOT, elements, kit_folder, mismatch_parameter, ngspice, printed, seed_samples
 
 MODELS = kit_folder() / "libs.tech/ngspice/models"
 NETLISTS = ROOT / "build/netlist"
@@ -25,11 +24,6 @@ def bench(name, models):
     text, count = re.subn(r"^\.lib cornerMOSlv\.lib \S+$", lambda match: models + "\n" + cell(), text, flags=re.M)
     assert count == 1
     return text.replace(".control", ".control\nset num_threads=1", 1)
-
-
-def mismatch_parameter(name):
-    text = (MODELS / "sg13g2_moslv_mismatch.lib").read_text()
-    return float(re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.M).group(1))
 
 
 def loop_device():
@@ -80,11 +74,7 @@ def test_loop_sigma_against_pelgrom(gm_over_id, tmp_path):
     hand = 100 * 2 * device
     assert 20 < gm_over_id < 40  # weak inversion, 1/(n*UT) with n between 1 and 2
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        results = list(pool.map(lambda seed: seed_error(tmp_path, seed), SEEDS))
-    assert all(len(result) == 1 for result in results)
-    samples = [result[0] for result in results]
-    assert len(set(samples)) == len(SEEDS)
+    samples = seed_samples(lambda seed: seed_error(tmp_path, seed), SEEDS)
     # 30 samples give the sigma to about +-13 %, so the band only has to catch a factor of 2.
     assert 0.5 < statistics.stdev(samples) / hand < 2
 
