@@ -1,5 +1,3 @@
-import klayout.db as db
-
 from gauge_quad import kit
 
 from shapes import bus_drains, bus_on_gates, gates, pin_labels, region, tied_gates
