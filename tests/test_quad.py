@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from gauge_quad import device, kit, quad
+from gauge_quad import device, guard, kit, quad
 from gauge_quad.kit import KitError
 
 from shapes import conductors, gates, labelled, net, pin_labels, region
@@ -109,3 +109,15 @@ def test_garbled_pcell_parameter_fails(new_cell, width, length, message):
     cell = new_cell()
     with pytest.raises(KitError, match=message):
         device.pcell(cell.layout(), "pmos", width, length)
+
+
+def test_every_group_has_a_closed_tie_ring(tlquad):
+    module, top = tlquad
+    active = region(top, kit.ACTIV)
+    wells = list(region(top, kit.NWELL).merged().each())
+    assert len(wells) == 5
+    for well in wells:
+        taps = ((active & db.Region(well)) - region(top, kit.PSD)).merged()
+        assert guard.is_closed(taps)
+    substrate = (active - region(top, kit.NWELL)).merged()
+    assert guard.is_closed(substrate)
