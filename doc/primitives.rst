@@ -395,7 +395,10 @@ Results
      -
      -
 
-Both law rows are missed and stay open in ``signoff/pending``. The mismatch row is met with 0.43 %
+Both law rows are missed and stay open in ``signoff/pending``. The cold corners bind: a scratch run
+of the schematic with the drains on vss alone gives ``law_error_pct`` of 1.90 % at tt, 3.04 % at
+ss_cold, 2.33 % at ff_hot, 2.12 % at sf_hot and 2.97 % at fs_cold, so lower drains would help the
+hot corners only. The mismatch row is met with 0.43 %
 of margin. On the extracted netlist every finger draws its own mismatch, and the 30 seeds give a
 sigma of 0.80 %, against 0.59 % on the schematic's one instance a device. The schematic gave 0.71 %
 over 200 seeds, so the extracted figure lies at the high end of what 30 samples scatter.
