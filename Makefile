@@ -28,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o ../$(@D) $*.sch
 	@test -s $@
 
-build/netlist/tb/%.spice: xschem/tb/%.sch $(CELLS:%=xschem/%.sym) xschem/xschemrc
+build/netlist/tb/%.spice: xschem/tb/%.sch $(CELLS:%=xschem/%.sym) $(CELLS:%=xschem/%.sch) xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o ../$(@D) tb/$*.sch
 	@test -s $@

@@ -437,3 +437,63 @@ cell comes last.
 The multiplier is not built yet. The own rows in ``multiplier:spec:ib_range`` require IC above
 400 nA with margin at ib = 160 nA, and run dc and thd at ib = 160 nA and 240 nA with the other input
 at -200 nA. The squarer study must carry the same bound on the pedestal lever.
+
+Review of the quad law
+----------------------
+
+The claim that the locked ``quad_law`` row (2 %) and the own ``quad_law_squarer`` row (0.5 %) are
+out of reach with sg13_lv_pmos was given to one fresh reviewer, with the requirements, the
+``quad`` bench, the drawn cell and the three attempt records, and nothing of the design's history.
+The reviewer worked on the schematic with the kit's models in scratch decks, by hand calculation
+and with some 750 more sizes, and ran neither extraction nor ``signoff run``. The claim held.
+
+.. list-table:: Findings of the review of the quad law
+   :header-rows: 1
+   :widths: 8 36 36 20
+
+   * - Finding
+     - Case and run
+     - Result
+     - Action
+   * - R1
+     - Index decoding, mask and bias conditions, read back from a data file of the tt run.
+     - Correct. 461 points a bias condition, 344 in the own row's range. With the drains at
+       G - 0.1 V the two values of G give the same error, since the loop shifts as a whole.
+     - none
+   * - R2
+     - The figure recomputed from the currents fed into ``a`` and ``c`` in place of the drains.
+     - Never milder than the drain reading (3.51 % against 3.12 % at ff_hot). The drawn cell also
+       fails with the drains on vss alone (3.04 % at ss_cold).
+     - none
+   * - R3
+     - ss_cold worst point, loop solved from one device's VSG(I).
+     - The slope factor rises from 1.195 at 25 nA to 1.248 at 1.2 uA. The curve predicts -3.17 %,
+       the bench gives -3.13 %.
+     - Mechanism confirmed.
+   * - R4
+     - ff_hot, drains at G - 0.1 V, M4 at 25 nA with VSD of 0.112 V.
+     - exp(-VSD/UT) gives 2.6 %, and PSP moves VSG by 0.89 mV for 2.4 %. Holding this term to
+       0.5 % needs W/L near 34, where the cold corners reach 3.9 % to 4.7 %.
+     - Mechanism confirmed.
+   * - R5
+     - ff_hot with the drains on vss, PSP's current terms at one point.
+     - Drain junction current along the gate edge of 0.19 nA to 0.59 nA a device, gate current
+       of 0.08 nA to 0.18 nA. It is the main term with the drains on vss.
+     - Mechanism confirmed.
+   * - R6
+     - 386 equal sizes (finger widths 0.3 um to 10 um, 1, 2 or 4 gates in series), 12 refined
+       families and 351 unequal sizes of M1 and M4 against M2 and M3.
+     - Best 2.69 % (M1 and M4 of 20 x 10/1.0 um, M2 and M3 of 20 x 10/1.4 um), against the
+       2.78 % first stated. Mismatch was not run on it. Best for the own row 2.59 %.
+     - ``signoff/pending`` and ``doc/primitives.rst`` give 2.69 %.
+   * - R7
+     - Feed headroom vdd - V(b) at ss_cold, split by G.
+     - 0.092 V at G = 0.25 V and 0.142 V at G = 0.20 V.
+     - ``doc/primitives.rst`` asks for G near 0.20 V when cold. A check of its own waits for the
+       stack check of ``sizing``.
+   * - R8
+     - The testbench netlists in ``build/`` held an older copy of the cell after the schematic
+       changed, because their rule did not depend on the cells' schematics.
+     - Sign-off was not affected, since it drops the deck's copy of the cell.
+     - The Makefile rule now depends on the cells' schematics, and the tests drop the deck's copy
+       of the cell as the sign-off does.

@@ -234,7 +234,11 @@ The sizes come from a schematic sweep with the kit's models of 1303 sizes (W fro
 L from 0.3 um to 4 um, finger widths from 2 um to 10 um), through the ``quad`` and ``quad_mc``
 benches with a scratch cell. The sweep's scripts are scratch work and are not kept in the
 repository. Its best worst-corner figure was 2.78 % for ``law_error_pct`` and 2.33 % for
-``squarer_law_error_pct``, both at sizes that miss the mismatch row. Since neither law row can be
+``squarer_law_error_pct``, both at sizes that miss the mismatch row. A second sweep of some 750
+sizes in the fresh review (``doc/design_review.rst``, review of the quad law) added series stacks,
+0.3 um fingers, L up to 10 um and unequal sizes for M1 and M4 against M2 and M3. Its best was
+2.69 %, with M1 and M4 of 20 x 10/1.0 um and M2 and M3 of 20 x 10/1.4 um, and the mismatch row was
+not run on it. Since neither law row can be
 met, we chose the size for the margin of the mismatch row, at a cost of 0.3 % on the locked law row
 against the sweep's best. A selection:
 
@@ -336,7 +340,9 @@ Stack
      - 0.352
 
 Two stack inequalities of the plan fail here. At ss_cold and 1.08 V the feeds of ``b`` keep only
-0.092 V, less than the 0.1 V to 0.2 V that a current source from vdd needs. At ff_hot the drains of
+0.092 V, less than the 0.1 V to 0.2 V that a current source from vdd needs. That worst point has all
+four currents at 1.2 uA with G at 0.25 V. With G at 0.20 V the same point keeps 0.142 V, so the G
+generator must sit near the bottom of its range when cold. At ff_hot the drains of
 M1 and M4 at G - 0.1 V leave 0.11 V of VSD at 25 nA, which is not saturation at 85 C. The squarer
 must therefore hold the drains of M1 and M4 lower than G - 0.1 V, and its feeds need either a lower
 G at ss_cold or a loop that does not run 1.2 uA in M2 or M3 there.

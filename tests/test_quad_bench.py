@@ -7,12 +7,14 @@ from simulation import CASES, ROOT, ngspice, printed
 
 NETLISTS = ROOT / "build/netlist/tb"
 MODELS = re.compile(r"^\.lib cornerMOSlv\.lib \S+$", re.M)
+CELL = re.compile(r"^\.subckt tlquad .*?^\.ends\n", re.M | re.S)
 
 
 def deck(bench, law, edit=None):
     """The built bench deck around the ideal tlquad whose I2 carries the factor (1 + law)."""
-    text = (NETLISTS / f"{bench}.spice").read_text()
-    assert len(MODELS.findall(text)) == 1
+    # The deck's own copy of the drawn cell is dropped, as the sign-off drops it.
+    text, count = CELL.subn("", (NETLISTS / f"{bench}.spice").read_text())
+    assert count == 1 and len(MODELS.findall(text)) == 1
     cell = Template((CASES / "tlquad_ideal.spice").read_text()).substitute(law=law) if law is not None else ""
     text = MODELS.sub(lambda match: cell, text)
     return edit(text) if edit else text

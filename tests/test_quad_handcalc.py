@@ -20,7 +20,8 @@ def cell():
 
 
 def bench(name, models):
-    text = (NETLISTS / f"tb/{name}.spice").read_text()
+    text, count = re.subn(r"^\.subckt tlquad .*?^\.ends\n", "", (NETLISTS / f"tb/{name}.spice").read_text(), flags=re.M | re.S)
+    assert count == 1
     text, count = re.subn(r"^\.lib cornerMOSlv\.lib \S+$", lambda match: models + "\n" + cell(), text, flags=re.M)
     assert count == 1
     return text.replace(".control", ".control\nset num_threads=1", 1)
