@@ -444,8 +444,8 @@ Review of the quad law
 The claim that the locked ``quad_law`` row (2 %) and the own ``quad_law_squarer`` row (0.5 %) are
 out of reach with sg13_lv_pmos was given to one fresh reviewer, with the requirements, the
 ``quad`` bench, the drawn cell and the three attempt records, and nothing of the design's history.
-The reviewer worked on the schematic with the kit's models in scratch decks, by hand calculation
-and with some 750 more sizes, and ran neither extraction nor ``signoff run``. The claim held.
+The review ran scratch decks of the schematic with the kit's models, hand calculations and a
+sweep of some 750 more sizes. It ran neither extraction nor ``signoff run``. The claim held.
 
 .. list-table:: Findings of the review of the quad law
    :header-rows: 1
