@@ -5,7 +5,7 @@ import klayout.db as db
 
 from . import kit
 from .kit import KitError, rule
-from .route import box, rect
+from .route import rect
 
 FINGER_SPACE = Decimal("0.30")  # Activ to Activ between fingers
 CONT = rule("Cnt_a")

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from . import device, guard, kit
 from .kit import KitError
-from .mirror import BUS_SPACE, BUS_WIDTH, LANDING, RING_MARGIN, centroid, centroid_order, interdigitated_order
+from .mirror import BUS_SPACE, BUS_WIDTH, LANDING, RING_MARGIN, centroid_order, interdigitated_order
 from .route import rect, via_array
 
 RISER_WIDTH = Decimal("0.60")  # Metal3 risers that join the buses of the two rows
