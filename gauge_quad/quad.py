@@ -56,21 +56,21 @@ def quad(cell, width, length, fingers, dummies=1, series=1):
     layout = cell.layout()
     half = fingers // 2
     plan = [("M1", "a"), ("M4", "c"), ("M2 M3", "b"), ("M4", "c"), ("M1", "a")]
-    groups, cursor = [], 0
+    groups, risers, cursor = [], {}, 0
     for index, (name, net) in enumerate(plan):
         part = layout.create_cell(f"{cell.name}_{name.replace(' ', '_').lower()}_{index}")
         if name == "M2 M3":
             drawn = pair.pair(part, "pmos", width, length, (fingers, fingers), "cross", dummies=dummies, series=series)
             group = Group(name, net, drawn.ring, drawn.inner, fingers=drawn.count("A"))
-            risers = {"g a": drawn.gates["A"], "g c": drawn.gates["B"], "d2": drawn.drains["A"], "d3": drawn.drains["B"]}
+            ends = {"a": drawn.gates["A"], "c": drawn.gates["B"], "d2": drawn.drains["A"], "d3": drawn.drains["B"]}
         else:
             group = _single(part, name, net, width, length, half, dummies, series)
+            ends = {}
         shift = db.Trans(cursor - group.ring.left, 0)
         cell.insert(db.CellInstArray(part.cell_index(), shift))
-        group = _shifted(group, shift)
-        if name == "M2 M3":
-            risers = {key: shift * box for key, box in risers.items()}
-        groups.append(group)
+        groups.append(_shifted(group, shift))
+        risers.update({key: shift * box for key, box in ends.items()})
+        group = groups[-1]
         cursor = group.ring.right + kit.um(WELL_GAP)
 
     # TRACKS
@@ -94,8 +94,7 @@ def quad(cell, width, length, fingers, dummies=1, series=1):
         spot = group.ring.center().x - stub // 2
         edge = db.Box(spot, group.inner.top, spot + stub, group.ring.top)
         _stub(cell, edge, 1, tracks[group.net], spot)
-    for key, riser in risers.items():
-        net = key.split()[-1]
+    for net, riser in risers.items():
         track = tracks[net]
         reach = db.Box(riser.left, min(riser.bottom, track.bottom), riser.right, max(riser.top, track.top))
         rect(cell, kit.METAL3, reach)
