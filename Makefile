@@ -14,10 +14,10 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 # xschem exits without a netlist when HOME has no .xschem, and when many start at once.
 XSCHEM = mkdir -p "$(HOME)/.xschem" && cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layouts signoff test clean
+.PHONY: all netlists layouts rules signoff test clean
 .NOTPARALLEL: signoff
 
-all: signoff
+all: rules signoff
 
 netlists: $(NETLISTS)
 
@@ -37,11 +37,16 @@ build/gds/%.gds: layout/%.py $(LIBRARY)
 	@mkdir -p $(@D)
 	$(PYTHON) layout/$*.py $@
 
+# The own checks of LU.b, wide-metal spacing and guard-ring closure, on every built layout.
+rules: layouts
+	$(PYTHON) -m gauge_quad.rules $(LAYOUTS)
+
 signoff: netlists layouts
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: netlists layouts
 	$(PYTEST) -q
+	$(MAKE) rules
 	$(MAKE) signoff
 
 clean:

@@ -76,14 +76,15 @@ def _finger_shapes(layout, cell):
 
 
 def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirror_all=False, pads=("left", "right"), series=1,
-               gates="bar"):
+               gates="bar", group=0):
     """Place one finger for each letter of order, with dummies at both ends.
 
     With gates="bar", the gates of all fingers but the dummies are joined by a poly bar above the
     row, which ends in contact pads beyond the dummies. With gates="heads", each of those fingers
     gets a poly head with its own contact pad above the row instead, so that fingers of different
     devices keep their own gates. Each dummy has its gate, source and drain tied together by Metal1
-    below the row, to be strapped to the well or substrate tie."""
+    below the row, to be strapped to the well or substrate tie. Every finger carries the property id
+    group, which marks it as one of a matched group (guard.group)."""
     layout = cell.layout()
     width, length = kit.check_finger(width, length)
     if not order or any(not letter.isalpha() for letter in order):
@@ -108,7 +109,7 @@ def finger_row(cell, kind, width, length, order, origin=(0, 0), dummies=1, mirro
             trans = db.Trans(db.Trans.M90, left + active.right + active.left, y0)
         else:
             trans = db.Trans(left, y0)
-        cell.insert(db.CellInstArray(unit.cell_index(), trans))
+        cell.insert(db.CellInstArray(unit.cell_index(), trans), group)
         placed = [trans * shape for shape in strips]
         finger_gates = [trans * shape for shape in polys]
         outline = db.Box()

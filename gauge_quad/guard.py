@@ -4,7 +4,7 @@ from decimal import Decimal
 
 import klayout.db as db
 
-from . import kit
+from . import kit, rules
 from .kit import KitError, rule
 from .route import rect
 
@@ -62,3 +62,16 @@ def is_closed(region):
     merged = (region.dup() if isinstance(region, db.Region) else db.Region(region)).merged()
     polygons = list(merged.each())
     return len(polygons) == 1 and polygons[0].holes() == 1
+
+
+def group(cell, kind):
+    """Property id that marks the instances of a new matched group in cell, which a closed kind
+    ring must enclose. The own guard-ring check reads the mark, so it stays when a ring is lost."""
+    layout = cell.layout()
+    taken = [0]
+    for instance in cell.each_inst():
+        for key, value in layout.properties_array(instance.prop_id) if instance.prop_id else []:
+            mark = rules.parse_group(value) if key == rules.GROUP_ATTRIBUTE else None
+            if mark:
+                taken.append(mark[1])
+    return layout.properties_id({rules.GROUP_ATTRIBUTE: rules.group_value(kind, max(taken) + 1)})

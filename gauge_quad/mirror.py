@@ -106,13 +106,15 @@ def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=Non
     cascoded = cascode_width is not None
     if cascoded:
         kit.check_finger(cascode_width, length, "cascode finger")
+    tie = "ntap" if kind == "pmos" else "ptap"
+    group = guard.group(cell, tie)
     main = device.finger_row(cell, kind, width, length, sequence, origin, dummies,
-                             pads=("left",) if cascoded else ("left", "right"), series=series)
+                             pads=("left",) if cascoded else ("left", "right"), series=series, group=group)
     rows = [main]
     if cascoded:
         rise = main.active.top + kit.um(CASCODE_RISE)
         upper = device.finger_row(cell, kind, cascode_width, length, sequence, (origin[0], rise * kit.DBU), dummies,
-                                  mirror_all=True, pads=("right",), series=series)
+                                  mirror_all=True, pads=("right",), series=series, group=group)
         rows.append(upper)
         _stack(cell, main, upper)
     top = rows[-1]
@@ -142,7 +144,7 @@ def mirror(cell, kind, width, length, ratio, order="centroid", cascode_width=Non
     for bus in buses.values():
         extent += bus
     inner = extent.enlarged(kit.um(RING_MARGIN), kit.um(RING_MARGIN))
-    outer = guard.ring(cell, inner, "ntap" if kind == "pmos" else "ptap")
+    outer = guard.ring(cell, inner, tie)
 
     # STRAPS
     land = kit.um(LANDING)

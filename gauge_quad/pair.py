@@ -65,7 +65,10 @@ def pair(cell, kind, width, length, counts, pattern="abba", origin=(0, 0), dummi
     # ROWS
     # The top row is drawn in a cell of its own and placed upside down, so that the gate heads of
     # both rows face the channel between them.
-    bottom = device.finger_row(cell, kind, width, length, sequence[0], origin, dummies, gates="heads", series=series)
+    tie = "ntap" if kind == "pmos" else "ptap"
+    group = guard.group(cell, tie)
+    bottom = device.finger_row(cell, kind, width, length, sequence[0], origin, dummies, gates="heads", series=series,
+                               group=group)
     rows = [bottom]
     pads_top = max(finger.head.top for finger in bottom.fingers if finger.head)
     gate_tracks = {"A": pads_top + kit.um(BUS_SPACE), "B": pads_top + kit.um(BUS_SPACE) + pitch}
@@ -75,7 +78,7 @@ def pair(cell, kind, width, length, counts, pattern="abba", origin=(0, 0), dummi
         head_depth = max(finger.head.top for finger in top.fingers if finger.head) - top.active.top
         channel_top = gate_tracks["B"] + 2 * pitch + bus
         flip = db.Trans(db.Trans.M0, 0, channel_top + kit.um(BUS_SPACE) + head_depth + top.active.top)
-        cell.insert(db.CellInstArray(upper.cell_index(), flip))
+        cell.insert(db.CellInstArray(upper.cell_index(), flip), group)
         rows.append(_moved(top, flip))
         top_tracks = {"B": gate_tracks["B"] + pitch, "A": gate_tracks["B"] + 2 * pitch}
 
@@ -132,7 +135,7 @@ def pair(cell, kind, width, length, counts, pattern="abba", origin=(0, 0), dummi
         for box in boxes:
             extent += box
     inner = extent.enlarged(kit.um(RING_MARGIN), kit.um(RING_MARGIN))
-    outer = guard.ring(cell, inner, "ntap" if kind == "pmos" else "ptap")
+    outer = guard.ring(cell, inner, tie)
 
     # SOURCES
     for row in rows:

@@ -57,6 +57,7 @@ def quad(cell, width, length, fingers, dummies=1, series=1):
     half = fingers // 2
     plan = [("M1", "a"), ("M4", "c"), ("M2 M3", "b"), ("M4", "c"), ("M1", "a")]
     groups, risers, cursor = [], {}, 0
+    substrate_group = guard.group(cell, "ptap")
     for index, (name, net) in enumerate(plan):
         part = layout.create_cell(f"{cell.name}_{name.replace(' ', '_').lower()}_{index}")
         if name == "M2 M3":
@@ -67,7 +68,7 @@ def quad(cell, width, length, fingers, dummies=1, series=1):
             group = _single(part, name, net, width, length, half, dummies, series)
             ends = {}
         shift = db.Trans(cursor - group.ring.left, 0)
-        cell.insert(db.CellInstArray(part.cell_index(), shift))
+        cell.insert(db.CellInstArray(part.cell_index(), shift), substrate_group)
         groups.append(_shifted(group, shift))
         risers.update({key: shift * box for key, box in ends.items()})
         group = groups[-1]
@@ -108,7 +109,8 @@ def quad(cell, width, length, fingers, dummies=1, series=1):
 
 def _single(cell, name, net, width, length, count, dummies, series):
     """One device of count fingers with its gate bar, a drain bus below and its own tie ring."""
-    row = device.finger_row(cell, "pmos", width, length, "A" * count, (0, 0), dummies, series=series)
+    row = device.finger_row(cell, "pmos", width, length, "A" * count, (0, 0), dummies, series=series,
+                            group=guard.group(cell, "ntap"))
     bus = kit.um(BUS_WIDTH)
     y = min(pad.bottom for pad in row.dummy_pads) - kit.um(BUS_SPACE) - bus
     drain = rect(cell, kit.METAL2, db.Box(row.active.left, y, row.active.right, y + bus))
