@@ -14,10 +14,9 @@ of work is medium or low.
 Findings of the first review
 ----------------------------
 
-The library core (``gauge_quad.kit``, ``device``, ``mirror``, ``pair``, ``quad``, ``guard`` and
-``route``) and the test cells ``mirror12``, ``tlquad`` and ``cascode12`` with their benches are
-built. The sizing module, the squarer, the multiplier, the reference and the own layout checks are
-not.
+The library core (``gauge_quad.kit``, ``device``, ``mirror``, ``pair``, ``quad``, ``guard``,
+``route`` and ``rules``) and the test cells ``mirror12``, ``tlquad`` and ``cascode12`` with their
+benches are built. The sizing module, the squarer, the multiplier and the reference are not.
 
 The ``mirror12`` figures in the table come from ``signoff run signoff/primitives.toml`` on the
 extracted netlist of ``mirror12``, at the commit that made each unit three gates of W = 6 um and
@@ -497,3 +496,90 @@ sweep of some 750 more sizes. It ran neither extraction nor ``signoff run``. The
      - Sign-off was not affected, since it drops the deck's copy of the cell.
      - The Makefile rule now depends on the cells' schematics, and the tests drop the deck's copy
        of the cell as the sign-off does.
+
+Review of the own layout checks
+-------------------------------
+
+The own checks (``gauge_quad.rules``), the group marks of the generators and the removed guard
+ring fault went to a fresh reviewer, who had the requirements and the change only. The reviewer
+built the three layouts, ran the check on them and on the fault's patched copy, drew 76
+small layouts, and ran the latch-up and metal cases through the kit's runner as well. The
+reviewer's own scripts are scratch work and are not kept. Each finding was then written as a case
+in ``tests/cases/rules_cases.py`` with its test in ``tests/test_rules.py``, except where the state
+says otherwise, and all of those tests pass on the commit that took in the review.
+
+.. list-table:: Findings of the review of the own layout checks
+   :header-rows: 1
+   :widths: 16 34 8 42
+
+   * - Finding
+     - Failing case
+     - Severity
+     - State
+   * - Two wide lines
+     - Two Metal1 lines 0.5 um wide and 0.20 um apart passed M1.e, and likewise on Metal3, at
+       M1.f widths and on TopMetal2. The wide line's own edge shielded the pair. The kit's deck
+       passes them too.
+     - high
+     - closed. The space check is no longer shielded (``test_two_wide_lines_side_by_side``).
+   * - nSD.block layer
+     - N+ 50 um from its tie under the nSD drawing layer (7/0) passed, because the map gave
+       nSD.block as 7/0. Activ under the real nSD.block (7/21) was counted as N+.
+     - high
+     - closed. The map and ``kit.NSD_BLOCK`` give 7/21
+       (``test_only_the_block_layer_takes_activ_out_of_n_plus``).
+   * - Run edge by edge
+     - A line 0.21 um from a bus over 6.4 um, broken by landings into edges under 1 um, and a bus
+       edge that steps every 0.8 um, passed M1.e. The kit's deck measures the same way.
+     - medium
+     - closed. The run is the length of each joined stretch under the limit
+       (``test_run_adds_up_along_short_edges``).
+   * - Ring open in Metal1
+     - A ring closed in Activ with a 0.5 um gap in its Metal1 passed, although ``guard.is_closed``
+       calls it open.
+     - medium
+     - closed (``test_ring_open_in_metal1_is_flagged``).
+   * - Ring joined at a corner
+     - A ring whose two sides meet at one point passed, because the merge joined them. The kit's
+       deck flags the corner as Activ width and space.
+     - medium
+     - closed in ``rules`` and in ``guard.is_closed`` (``test_ring_meeting_at_a_corner_is_open``).
+   * - Tie bar across a ring
+     - A ring with a tie bar between the two rows of its group was flagged, because no single hole
+       held the whole group.
+     - medium
+     - closed. The group must lie inside the ring's outline (``test_ring_with_a_tie_bar_across_passes``).
+   * - Lost ring inside a larger ring
+     - A group with no ring of its own passed inside a ptap ring 14 um away. No built layout has
+       such a group, so the planted fault still fails.
+     - medium
+     - partly closed. A ring that also holds other Activ is no longer the group's own
+       (``test_ring_shared_with_other_devices_is_not_the_groups_own``). A larger ring that holds
+       this group alone still passes, because no distance to the ring is bounded. Open, and written
+       down in the layout check notes.
+   * - No checked layer
+     - A layout with shapes only on layers outside the map reported 0 violations.
+     - medium
+     - closed. It is refused (``test_broken_input_raises[foreign_layers]``).
+   * - Mark under another attribute or misspelt
+     - A mark with a misspelt prefix, or under attribute 2, was ignored, and a mark ending in a
+       superscript digit stopped the run with a traceback.
+     - low
+     - closed. All three are refused as garbled (``test_broken_input_raises``).
+   * - Off-axis limit
+     - N+ 19.997 um from a tie's corner was flagged as over 20 um.
+     - low
+     - closed. Parts near the limit are judged by their exact distance
+       (``test_island_exactly_at_the_limit_off_axis``).
+   * - Group split over cells
+     - A group with instances in two parent cells is counted once for each cell.
+     - low
+     - open. The violation is still reported. Written down in the layout check notes.
+   * - Ring with one contact
+     - A closed ring with a single contact counts as contacted.
+     - low
+     - open. Written down in the layout check notes.
+   * - Run time
+     - LU.b took 14 s for 1000 violations, growing with the square of the count.
+     - low
+     - open. Written down in the layout check notes.

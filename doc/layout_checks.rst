@@ -13,8 +13,8 @@ come from the SG13G2 Layout Rules (sections 5.16, 5.17, 5.25 and 7.2).
 Each violation is printed with its rule, layer and place in um, each file with its count, and the
 last line gives the total. The command exits with 1 on a violation. It exits with 2 and an error
 message, never a count, on a file that is missing or unreadable, a file with no top cell or with an
-empty one, several top cells without ``--top``, a layer map other than ``ihp-sg13g2`` and a
-garbled group mark. ``make test`` runs it after the Python tests, so a violation fails CI.
+empty one, a file with none of the map's layers, several top cells without ``--top``, a layer map
+other than ``ihp-sg13g2``, and a group mark that is garbled or stands under another attribute. ``make test`` runs it after the Python tests, so a violation fails CI.
 
 Rules
 -----
@@ -49,9 +49,10 @@ Rules
      - no gap
 
 The layers are derived as the kit's layer table defines them. N+ Activ is Activ outside pSD and
-nSD.block. The substrate is the layout's extent outside NWell and PWell.block. A substrate tie
+nSD.block (7/21, not the nSD drawing layer 7/0). The substrate is the layout's extent outside NWell and PWell.block. A substrate tie
 (ptap) is p+ Activ on the substrate and a well tie (ntap) is N+ Activ inside NWell, and either
-counts only where a contact lands on it, because a tie without a contact ties nothing.
+counts only where a contact lands on it, because a tie without a contact ties nothing. Tie shapes
+that touch only at a corner are kept apart.
 
 For LU.b the ties are grown by a 256-sided polygon inscribed in a circle of 20 um and rounded
 inwards, and every piece of N+ Activ left outside may hold a violation. A piece that also lies
@@ -61,9 +62,12 @@ between two ties the distance peaks inside an edge and not at a corner. Each vio
 at that point, with its distance to the nearest tie.
 
 For the spacing rules, the wide parts of a layer are what an opening by half the width keeps, so a
-line of exactly 0.30 um is not wide and one of 0.31 um is. The space is then measured between the
-layer and its wide parts with Euclidean distances, counting only edge pairs whose projection onto
-each other is longer than the run. The run in the message is that projection.
+line of exactly 0.30 um is not wide and one of 0.31 um is. Every space under the limit between the
+layer and its wide parts is found by projection, and the pieces that touch are joined. A joined
+stretch longer than the run is a violation, and the message gives its length as the run. A line
+that steps or carries landings along a wide one is therefore judged over its whole length, not edge
+by edge as the kit's deck does. The check is not shielded, because the edge of one wide line would
+otherwise hide a second wide line beside it. Edges at 45 degrees are judged pair by pair.
 
 Group marks
 -----------
@@ -77,9 +81,18 @@ is drawn and apart from it, so a generator that loses its ring still leaves the 
 to find. Properties are ignored by the kit's deck, by Magic and by Netgen, so the marks change
 neither DRC, LVS nor extraction.
 
-The ring check takes the boxes of a group's instances in top-cell coordinates and asks for one
-polygon of merged, contacted tie of the group's kind whose hole contains them all. A ring with a
-gap of one grid step merges into a polygon with no hole, so it fails.
+The ring check takes the boxes of a group's instances in top-cell coordinates and looks for the
+innermost polygon of contacted tie of the group's kind that is closed about a hole and whose outline
+holds them all. That ring must hold no Activ but the group's, so that it is the group's own, and
+its Metal1 must be closed about the group as well. A ring with a gap of one grid step, or with two
+sides that meet at a corner, has no hole, so it fails. A tie bar across the ring, which makes two
+holes, is accepted.
+
+The check does not bound how far the ring lies from its group, so a group that lost its own ring
+inside a larger ring of its kind that holds nothing else passes. It counts a ring with one contact
+as contacted, and it counts a group whose instances lie in different parent cells as one group a
+parent. LU.b measures each violation against every tie edge in Python, so its time grows with the
+product of the two counts (about 14 s for 1000 violations).
 
 Against the kit's deck
 ----------------------
@@ -95,6 +108,10 @@ deck passes, and the test asserts both answers:
 - An island 5 um from a tie without a contact. The deck takes any p+ Activ on the substrate as a tie.
 - An island 21 um from a tie's corner at 22.5 degrees. The deck grows the ties in 0.5 um octagon
   steps, which reach 21.6 um in that direction.
+
+In the fresh review below, the kit's runner also passed two wide Metal1 lines 0.20 um apart, and
+the same on Metal3, at M1.f widths and on TopMetal2, because its space check is shielded by the
+wide line's own edge. The own check flags all four.
 
 The deck is run with ``no_feol`` and ``no_beol`` set, because it otherwise runs every table
 whatever ``tables`` says and stops on derivations that only its main table makes. Its M1.e and M1.f
@@ -117,5 +134,5 @@ then has no substrate tie at all.
 Built layouts
 -------------
 
-``make rules`` on the commit that added the check reported no violation in ``mirror12``,
+``make rules`` on the commit that took in the fresh review reported no violation in ``mirror12``,
 ``tlquad`` and ``cascode12``, with 1, 6 and 1 matched groups.

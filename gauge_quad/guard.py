@@ -58,8 +58,9 @@ def _contacts(cell, outer, inner, w):
 
 
 def is_closed(region):
-    """True when the merged region is one polygon with exactly one hole."""
-    merged = (region.dup() if isinstance(region, db.Region) else db.Region(region)).merged()
+    """True when the merged region is one polygon with exactly one hole. Shapes that touch only at
+    a corner are kept apart, so a ring joined at one point is open."""
+    merged = (region.dup() if isinstance(region, db.Region) else db.Region(region)).merged(True, 0)
     polygons = list(merged.each())
     return len(polygons) == 1 and polygons[0].holes() == 1
 

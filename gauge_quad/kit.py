@@ -30,7 +30,7 @@ class KitError(ValueError):
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-NSD_BLOCK = (7, 0)
+NSD_BLOCK = (7, 21)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_LABEL = (8, 25)

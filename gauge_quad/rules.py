@@ -13,7 +13,7 @@ from .kit import KIT
 MAPS = {
     KIT: {
         "Activ": (1, 0),
-        "nSD.block": (7, 0),
+        "nSD.block": (7, 21),
         "pSD": (14, 0),
         "Cont": (6, 0),
         "NWell": (31, 0),
@@ -90,7 +90,7 @@ def group_value(tie, number):
 def parse_group(value):
     """(tie, number) of a group mark, the value of a GROUP_ATTRIBUTE property."""
     words = str(value).split()
-    if len(words) != 3 or words[0] != GROUP_PREFIX or words[1] not in TIES or not words[2].isdigit():
+    if len(words) != 3 or words[0] != GROUP_PREFIX or words[1] not in TIES or not words[2].isdecimal():
         raise RuleError(f"garbled group mark {value!r}; expected '{GROUP_PREFIX} ntap|ptap N'")
     return words[1], int(words[2])
 
@@ -125,6 +125,8 @@ class Layout:
             raise RuleError(f"the top cell {self.top.name} of {path} is empty")
         self.dbu = self.layout.dbu
         self._regions = {}
+        if all(self.region(name).is_empty() for name in self.map):
+            raise RuleError(f"{path} holds none of the layers of the {layer_map} map, so nothing can be checked")
 
     def region(self, name):
         if name not in self._regions:
@@ -148,12 +150,21 @@ class Layout:
         return self.region("Activ") - self.region("pSD") - self.region("nSD.block")
 
     def ties(self, kind):
-        """Contacted tie diffusion: p+ on the substrate (ptap) or n+ in an n-well (ntap)."""
+        """Contacted tie diffusion: p+ on the substrate (ptap) or n+ in an n-well (ntap).
+
+        Shapes that touch only at a corner stay apart, so a ring joined at one point is open."""
         if kind == "ptap":
             area = self.region("Activ") & self.region("pSD") & self.substrate()
         else:
             area = self.n_active() & self.region("NWell")
-        return area.merged().interacting(self.region("Cont"))
+        return apart(area).interacting(self.region("Cont"))
+
+
+def apart(region):
+    """The region merged with shapes that touch only at a corner kept apart, as it is held."""
+    merged = region.merged(True, 0)
+    merged.merged_semantics = False
+    return merged
 
 
 # LU.b
@@ -231,26 +242,47 @@ def latch_up(layout):
 # WIDE-METAL SPACING
 
 def wide_metal(layout):
+    """Spaces under the limit beside a wide line, where they run on for longer than the run.
+
+    The run is the whole length over which the space stays under the limit, so a line that steps or
+    carries landings along a wide one is judged as one run and not edge by edge. The check is not
+    shielded, because the edge of a wide line would otherwise hide a second wide line beside it."""
     violations = []
     for spacing in WIDE_METAL:
         for name in spacing.layers:
             metal = layout.region(name)
-            if metal.is_empty():
-                continue
             half = layout.units(spacing.width) // 2
             # An opening by half the width keeps exactly the parts wider than the width.
             wide = metal.sized(-half).sized(half)
             if wide.is_empty():
                 continue
-            pairs = metal.separation_check(wide, layout.units(spacing.space), metrics=db.Region.Euclidian,
-                                           min_projection=layout.units(spacing.run) + 1)
+            pairs = metal.separation_check(wide, layout.units(spacing.space), metrics=db.Region.Projection,
+                                           shielded=False)
+            runs = {"x": db.Region(), "y": db.Region()}
+            spaces = []
             for pair in pairs.each():
-                x, y = layout.microns(pair.bbox().center())
-                run = _overlap(pair.first, pair.second) * layout.dbu
-                text = (f"space {pair.distance() * layout.dbu:.3f} um beside a line wider than {spacing.width:g} um "
-                        f"over a run of {run:.3f} um; needs {spacing.space:g} um")
-                violations.append(Violation(spacing.rule, name, x, y, text))
+                first = pair.first
+                if first.dy() == 0 or first.dx() == 0:
+                    runs["x" if first.dy() == 0 else "y"].insert(pair.polygon(0))
+                    spaces.append((pair.bbox(), pair.distance()))
+                elif _overlap(pair.first, pair.second) > layout.units(spacing.run):
+                    violations.append(_spacing_violation(layout, spacing, name, pair.bbox(), pair.distance(),
+                                                         _overlap(pair.first, pair.second)))
+            for axis, region in runs.items():
+                for stretch in region.merged().each():
+                    box = stretch.bbox()
+                    run = box.width() if axis == "x" else box.height()
+                    if run > layout.units(spacing.run):
+                        space = min(distance for where, distance in spaces if box.contains(where.center()))
+                        violations.append(_spacing_violation(layout, spacing, name, box, space, run))
     return violations
+
+
+def _spacing_violation(layout, spacing, name, box, space, run):
+    x, y = layout.microns(box.center())
+    text = (f"space {space * layout.dbu:.3f} um beside a line wider than {spacing.width:g} um "
+            f"over a run of {run * layout.dbu:.3f} um; needs {spacing.space:g} um")
+    return Violation(spacing.rule, name, x, y, text)
 
 
 def _overlap(first, second):
@@ -273,6 +305,8 @@ def groups(layout):
         instance = iterator.current_inst_element().inst()
         for key, value in layout.layout.properties_array(instance.prop_id) if instance.prop_id else []:
             if str(key) != str(GROUP_ATTRIBUTE):
+                if GROUP_PREFIX in str(value):
+                    raise RuleError(f"group mark {value!r} under attribute {key}, not {GROUP_ATTRIBUTE}")
                 continue
             mark = parse_group(value)
             parent = tuple((element.cell_inst().cell_index, str(element.specific_trans()))
@@ -283,17 +317,34 @@ def groups(layout):
     return found
 
 
+def _encloses(polygon, area):
+    """True when polygon is closed about a hole and its outline holds area."""
+    outline = db.Region(db.Polygon(list(polygon.each_point_hull())))
+    return polygon.holes() > 0 and (area - outline).is_empty()
+
+
 def guard_rings(layout):
+    """Every marked group lies inside the outline of a closed tie ring of its kind, whose Metal1 is
+    closed too, and which holds no Activ but the group's, so that it is the group's own ring."""
     violations = []
-    rings = {kind: layout.ties(kind) for kind in TIES}
+    rings = {kind: sorted(layout.ties(kind).each(), key=lambda ring: ring.bbox().area()) for kind in TIES}
+    activ, metal = layout.region("Activ"), layout.region("Metal1")
     for (parent, tie, number), area in sorted(groups(layout).items(), key=lambda item: item[1].bbox().left):
-        holes = []
-        for polygon in rings[tie].each():
-            holes += [db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())]
-        if not any((area - db.Region(hole)).is_empty() for hole in holes):
+        problem = f"matched group {number} is not enclosed by a closed, contacted {tie} ring"
+        for ring in rings[tie]:
+            if not _encloses(ring, area):
+                continue
+            inside = db.Region(db.Polygon(list(ring.each_point_hull()))) - db.Region(ring)
+            if not ((activ & inside) - area).is_empty():
+                problem = f"the {tie} ring around matched group {number} holds other devices too"
+            elif not any(_encloses(cover, area) for cover in apart(metal & db.Region(ring)).each()):
+                problem = f"the {tie} ring around matched group {number} is open in Metal1"
+            else:
+                problem = None
+            break
+        if problem:
             x, y = layout.microns(area.bbox().center())
-            violations.append(Violation("ring", "Activ", x, y,
-                                        f"matched group {number} is not enclosed by a closed, contacted {tie} ring"))
+            violations.append(Violation("ring", "Activ", x, y, problem))
     return violations
 
 

@@ -20,7 +20,8 @@ cases = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(cases)
 
 TIES = ("ntap", "ptap")
-GARBLED = ["gauge_quad.group ptap", "gauge_quad.group nwell 1", "gauge_quad.group ptap one", "gauge_quad.grp ptap 1"]
+GARBLED = ["gauge_quad.group ptap", "gauge_quad.group nwell 1", "gauge_quad.group ptap one", "gauge_quad.grp ptap 1",
+           "gauge_quad.group ptap \u00b2"]
 
 
 def judged(path):
@@ -87,6 +88,11 @@ def test_island_one_grid_step_past_the_limit_off_axis(tmp_path):
 
 def test_bar_between_two_ties_is_flagged(tmp_path):
     assert names(judged(cases.between_ties(tmp_path))) == ["LU.b"]
+
+
+@pytest.mark.parametrize("implant, flagged", [("nSD", True), ("nSD.block", False)])
+def test_only_the_block_layer_takes_activ_out_of_n_plus(tmp_path, implant, flagged):
+    assert names(judged(cases.under_implant(tmp_path, implant))) == (["LU.b"] if flagged else [])
 
 
 def test_bar_between_two_ties_reports_its_farthest_point(tmp_path):
@@ -156,6 +162,20 @@ def test_reported_run_is_the_parallel_run(tmp_path, form):
     assert "over a run of 1.010 um" in violation.text
 
 
+@pytest.mark.parametrize("layer, width, space, run, rule", [
+    ("Metal1", 0.5, 0.2, 5, "M1.e"), ("Metal3", 0.5, 0.22, 5, "Mn.e"), ("Metal1", 11, 0.5, 20, "M1.f"),
+    ("TopMetal2", 6, 4, 60, "TM2.bR")])
+def test_two_wide_lines_side_by_side(tmp_path, layer, width, space, run, rule):
+    violations = judged(cases.two_wide(tmp_path, layer, width, space, run))
+    assert rule in names(violations)
+
+
+@pytest.mark.parametrize("case, space, flagged", [
+    (cases.landings, 0.21, True), (cases.landings, 0.24, False), (cases.stepped, 0.2, True), (cases.stepped, 0.22, False)])
+def test_run_adds_up_along_short_edges(tmp_path, case, space, flagged):
+    assert names(judged(case(tmp_path, space))) == (["M1.e"] if flagged else [])
+
+
 # GUARD RINGS
 
 @pytest.mark.parametrize("tie", TIES)
@@ -174,6 +194,31 @@ def test_unguarded_group_is_flagged(tmp_path, case, tie):
     assert found == 1
     assert [(violation.rule, violation.text) for violation in violations] == [
         ("ring", f"matched group 1 is not enclosed by a closed, contacted {tie} ring")]
+
+
+@pytest.mark.parametrize("tie", TIES)
+def test_ring_meeting_at_a_corner_is_open(tmp_path, tie):
+    violations = judged(cases.ring_corner_touch(tmp_path, tie))
+    assert [violation.text for violation in violations if violation.rule == "ring"] == [
+        f"matched group 1 is not enclosed by a closed, contacted {tie} ring"]
+
+
+@pytest.mark.parametrize("tie", TIES)
+def test_ring_open_in_metal1_is_flagged(tmp_path, tie):
+    violations = judged(cases.ring_metal_gap(tmp_path, tie))
+    assert [violation.text for violation in violations] == [f"the {tie} ring around matched group 1 is open in Metal1"]
+
+
+@pytest.mark.parametrize("tie", TIES)
+def test_ring_with_a_tie_bar_across_passes(tmp_path, tie):
+    violations, found = rules.check(cases.ring_with_bar(tmp_path, tie))
+    assert violations == [] and found == 1
+
+
+@pytest.mark.parametrize("tie", TIES)
+def test_ring_shared_with_other_devices_is_not_the_groups_own(tmp_path, tie):
+    violations = judged(cases.ring_shared(tmp_path, tie))
+    assert [violation.text for violation in violations] == [f"the {tie} ring around matched group 1 holds other devices too"]
 
 
 @pytest.mark.parametrize("tie", TIES)
@@ -208,6 +253,8 @@ BROKEN = [
     pytest.param(cases.truncated, "cannot read", id="truncated"),
     *[pytest.param(lambda folder, value=value: cases.garbled_mark(folder, value), "garbled group mark", id=f"garbled {value}")
       for value in GARBLED],
+    pytest.param(cases.marked_elsewhere, "under attribute 2", id="marked_elsewhere"),
+    pytest.param(cases.foreign_layers, "none of the layers", id="foreign_layers"),
 ]
 
 

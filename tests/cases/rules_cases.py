@@ -15,7 +15,8 @@ from gauge_quad.route import box  # noqa: E402
 LAYERS = {
     "Activ": (1, 0),
     "Cont": (6, 0),
-    "nSD.block": (7, 0),
+    "nSD.block": (7, 21),
+    "nSD": (7, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "pSD": (14, 0),
@@ -137,6 +138,15 @@ def between_ties(folder):
     return write(cell, folder, "between_ties")
 
 
+def under_implant(folder, implant):
+    """A 2 by 1 um Activ island 50 um from a contacted tie, covered by the implant named."""
+    layout, cell = new("implant")
+    ptap(cell, 0, 0, 1, 1)
+    draw(cell, "Activ", 51, 0, 53, 1)
+    draw(cell, implant, 50.8, -0.2, 53.2, 1.2)
+    return write(cell, folder, "under", implant)
+
+
 # WIDE METAL
 
 def metal_pair(folder, layer, wide, space, run, side="left", form="narrow short"):
@@ -155,6 +165,36 @@ def metal_pair(folder, layer, wide, space, run, side="left", form="narrow short"
     draw(cell, layer, wide + space, narrow_bottom, wide + space + NARROW[layer], narrow_top)
     mirrored(cell, side)
     return write(cell, folder, layer, wide, space, run, side, form)
+
+
+def two_wide(folder, layer, width, space, run):
+    """Two lines of width um side by side at space um over run um, both wide."""
+    layout, cell = new("two_wide")
+    draw(cell, layer, 0, 0, run, width)
+    draw(cell, layer, 0, width + space, run, 2 * width + space)
+    return write(cell, folder, "two_wide", layer, width, space)
+
+
+def landings(folder, space):
+    """A 0.2 um line space um from a 1 um bus over 6.4 um, with landings 0.02 um nearer the bus,
+    0.5 um long every 0.9 um, so that no facing edge is 1 um long."""
+    layout, cell = new("landings")
+    draw(cell, "Metal1", 0, 0, 8, 1)
+    draw(cell, "Metal1", 0.8, 1 + space, 7.2, 1.2 + space)
+    for n in range(8):
+        x = 0.8 + 0.9 * n
+        draw(cell, "Metal1", x, 1 + space - 0.02, min(x + 0.5, 7.2), 1.2 + space)
+    return write(cell, folder, "landings", space)
+
+
+def stepped(folder, space):
+    """A 1 um bus whose facing edge steps by one grid step every 0.8 um, beside a narrow line,
+    so that the space runs from space to space + 0.015 um over 3.2 um in edges of 0.8 um."""
+    layout, cell = new("stepped")
+    for n in range(4):
+        draw(cell, "Metal1", 0.8 * n, 0, 0.8 * (n + 1), 1 - 0.005 * n)
+    draw(cell, "Metal1", 0, 1 + space, 3.2, 1.2 + space)
+    return write(cell, folder, "stepped", space)
 
 
 # GUARD RINGS
@@ -240,6 +280,52 @@ def group_partly_outside(folder, tie):
     return write(cell, folder, "partly_outside", tie)
 
 
+def ring_metal_gap(folder, tie):
+    """The ring closed in Activ with a 0.5 um gap cut through its Metal1."""
+    layout, cell = ringed(tie)
+    metal = layout.layer(*LAYERS["Metal1"])
+    gap = box(HOLE[0] + 4, HOLE[1] - 1, HOLE[0] + 4.5, HOLE[1] + 0.1)
+    ring = db.Region(cell.shapes(metal)) - db.Region(gap)
+    cell.shapes(metal).clear()
+    cell.shapes(metal).insert(ring)
+    return write(cell, folder, "ring_metal_gap", tie)
+
+
+def ring_corner_touch(folder, tie):
+    """The ring with its top right corner square cut out, so that two sides meet at one point."""
+    layout, cell = ringed(tie)
+    width = float(guard.RING_WIDTH)
+    corner = box(HOLE[2], HOLE[3], HOLE[2] + width, HOLE[3] + width)
+    for name in ("Activ", "Metal1"):
+        layer = layout.layer(*LAYERS[name])
+        ring = db.Region(cell.shapes(layer)) - db.Region(corner)
+        cell.shapes(layer).clear()
+        cell.shapes(layer).insert(ring)
+    return write(cell, folder, "ring_corner_touch", tie)
+
+
+def ring_with_bar(folder, tie):
+    """The ring with a contacted tie bar across it, between the two units, as a second hole."""
+    layout, cell = new("ring_bar")
+    guard.ring(cell, box(*HOLE), tie)
+    place_group(cell, tie, ((2, 1), (2, 5)))
+    bar = (HOLE[0], 2.9, HOLE[2], 3.5)
+    if tie == "ptap":
+        ptap(cell, *bar)
+    else:
+        ntap(cell, *bar)
+    draw(cell, "Metal1", *bar)
+    return write(cell, folder, "ring_bar", tie)
+
+
+def ring_shared(folder, tie):
+    """The group in a ring that also holds a unit of another group."""
+    layout, cell = ringed(tie)
+    stranger = unit(layout, tie)
+    cell.insert(db.CellInstArray(stranger.cell_index(), db.Trans(kit.um(2), kit.um(6))))
+    return write(cell, folder, "ring_shared", tie)
+
+
 # ERROR INPUTS
 
 def empty_top(folder):
@@ -269,6 +355,23 @@ def garbled_mark(folder, value="gauge_quad.group ptap"):
     for instance in list(cell.each_inst()):
         instance.prop_id = mark
     return write(cell, folder, "garbled", value.split()[-1])
+
+
+def marked_elsewhere(folder, attribute=2):
+    """A well formed mark under an attribute other than the group attribute."""
+    layout, cell = ringed("ptap")
+    mark = layout.properties_id({attribute: "gauge_quad.group ptap 1"})
+    for instance in list(cell.each_inst()):
+        instance.prop_id = mark
+    return write(cell, folder, "marked_elsewhere", attribute)
+
+
+def foreign_layers(folder):
+    """Shapes on layers that the map does not hold: TEXT and Metal1 under another datatype."""
+    layout, cell = new("foreign")
+    cell.shapes(layout.layer(63, 0)).insert(box(0, 0, 5, 5))
+    cell.shapes(layout.layer(8, 5)).insert(box(0, 0, 5, 0.5))
+    return write(cell, folder, "foreign")
 
 
 def truncated(folder):
@@ -325,7 +428,15 @@ def every_case(folder):
         made += [ring_around_group(folder, tie), ring_with_gap(folder, tie), wrong_ring(folder, tie),
                  no_ring(folder, tie), group_partly_outside(folder, tie), ring_without_contacts(folder, tie),
                  array_partly_outside(folder, tie)]
-    made += [empty_top(folder), no_cell(folder), two_tops(folder), garbled_mark(folder), truncated(folder)]
+    made += [under_implant(folder, "nSD.block"), under_implant(folder, "nSD")]
+    made += [two_wide(folder, layer, width, space, run) for layer, width, space, run in
+             (("Metal1", 0.5, 0.2, 5), ("Metal3", 0.5, 0.22, 5), ("Metal1", 11, 0.5, 20), ("TopMetal2", 6, 4, 60))]
+    made += [landings(folder, 0.21), landings(folder, 0.24), stepped(folder, 0.2), stepped(folder, 0.22)]
+    for tie in TIES:
+        made += [ring_metal_gap(folder, tie), ring_corner_touch(folder, tie), ring_with_bar(folder, tie),
+                 ring_shared(folder, tie)]
+    made += [empty_top(folder), no_cell(folder), two_tops(folder), garbled_mark(folder), truncated(folder),
+             marked_elsewhere(folder), foreign_layers(folder)]
     made += [deck_agreement(folder), deck_differences(folder)]
     return made
 
