@@ -501,10 +501,10 @@ Review of the own layout checks
 -------------------------------
 
 The own checks (``gauge_quad.rules``), the group marks of the generators and the removed guard
-ring fault went to a fresh reviewer, who had the requirements and the change only. The reviewer
-built the three layouts, ran the check on them and on the fault's patched copy, drew 76
-small layouts, and ran the latch-up and metal cases through the kit's runner as well. The
-reviewer's own scripts are scratch work and are not kept. Each finding was then written as a case
+ring fault went to a fresh review, given the requirements and the change only. It built the three
+layouts, ran the check on them and on the fault's patched copy, drew 76 small layouts, and ran the
+latch-up and metal cases through the kit's runner as well. Its scripts are scratch work and are not
+kept. Each finding was then written as a case
 in ``tests/cases/rules_cases.py`` with its test in ``tests/test_rules.py``, except where the state
 says otherwise, and all of those tests pass on the commit that took in the review.
 

@@ -127,7 +127,7 @@ sign-off tool applies it to a copy, rebuilds the layouts and runs ``make rules``
 the clean copy and fail on the patched one with the ring message. In ``signoff run
 signoff/primitives.toml`` on the commit that added the check, the fault item passed, with ``make``
 exiting with 2 and the message "is not enclosed by a closed, contacted ntap ring" printed for
-``mirror12``. The same patch applied by hand to a copy of the layout code also left ``cascode12``
+``mirror12``. The same patch applied with ``patch`` to a copy of the layout code also left ``cascode12``
 without its ptap ring, which the check reported together with 22 LU.b violations, since that mirror
 then has no substrate tie at all.
 
