@@ -56,7 +56,7 @@ that touch only at a corner are kept apart.
 
 For LU.b the ties are grown by a 256-sided polygon inscribed in a circle of 20 um and rounded
 inwards, and every piece of N+ Activ left outside may hold a violation. A piece that also lies
-inside the same growth by a circumscribed polygon, rounded outwards, is within 2 nm of the limit, and
+inside the same growth by a circumscribed polygon, rounded outwards, is within 3 nm of the limit, and
 its farthest point decides. The farthest point is searched along every edge of the piece, because
 between two ties the distance peaks inside an edge and not at a corner. Each violation is reported
 at that point, with its distance to the nearest tie.

@@ -60,7 +60,7 @@ TIES = ("ntap", "ptap")
 # The reach of the ties is their Minkowski sum with a polygon of CIRCLE_POINTS sides. The inner one,
 # inscribed in the circle of LU_B and rounded inwards, finds every part of N+ Activ that can hold a
 # violation. A part that still lies inside the outer one, circumscribed and rounded outwards, is
-# within 2 nm of the limit and is judged by its exact distance instead.
+# within 3 nm of the limit and is judged by its exact distance instead.
 CIRCLE_POINTS = 256
 EDGE_SAMPLES = 64  # points tried along each edge of a part, before refining the best
 
