@@ -8,7 +8,7 @@ BENCHES := mirror mirror_mc quad quad_mc cascode cascode_mc
 CONFIGS := signoff/primitives.toml
 LIBRARY := $(wildcard gauge_quad/*.py)
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/tb/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/squarer_a.spice $(BENCHES:%=build/netlist/tb/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 # xschem exits without a netlist when HOME has no .xschem, and when many start at once.

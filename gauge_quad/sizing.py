@@ -1,0 +1,732 @@
+import argparse
+import ast
+import cmath
+import dataclasses
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from . import devices
+
+ROOT = Path(__file__).resolve().parent.parent
+CANDIDATES = Path(__file__).resolve().parent / "candidates"
+LIMITS = ROOT / "signoff/multiplier.limits.toml"
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+FULL_INPUT = 200e-9  # A, the inputs' full scale
+INPUT_STEP = 20e-9  # A, the dc bench's step
+KEPT_BACK = 0.2  # share of the offset budget kept back for the error of a 40-sample estimate
+SWEEP = (1e3, 1e9, 40)  # Hz, from, to, points a decade
+
+
+class SizingError(ValueError):
+    """A candidate that the sizing cannot read or evaluate."""
+
+
+# EXPRESSIONS
+# Candidates give currents, voltages and weights as arithmetic on names and on a few functions of
+# the device table. Anything else, such as attributes, subscripts or strings, is refused.
+
+_ALLOWED = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Constant, ast.Name, ast.Load, ast.Call, ast.Add, ast.Sub,
+            ast.Mult, ast.Div, ast.Pow, ast.USub, ast.UAdd)
+
+
+@dataclasses.dataclass(frozen=True)
+class Expression:
+    text: str
+    code: object
+    where: str
+
+    @classmethod
+    def parse(cls, text, where):
+        if isinstance(text, bool) or not isinstance(text, (str, int, float)):
+            raise SizingError(f"{where}: {text!r} is not an expression")
+        try:
+            tree = ast.parse(str(text).strip(), mode="eval")
+        except SyntaxError:
+            raise SizingError(f"{where}: cannot read {text!r}") from None
+        for node in ast.walk(tree):
+            if not isinstance(node, _ALLOWED):
+                raise SizingError(f"{where}: {text!r} uses {type(node).__name__.lower()}, which a candidate may not")
+            if isinstance(node, ast.Call) and (not isinstance(node.func, ast.Name) or node.keywords):
+                raise SizingError(f"{where}: {text!r} calls something other than a named function")
+            if isinstance(node, ast.Constant) and (isinstance(node.value, bool) or not isinstance(node.value, (int, float))):
+                raise SizingError(f"{where}: {text!r} holds a constant that is not a number")
+        return cls(str(text), compile(tree, where, "eval"), where)
+
+    def __call__(self, scope):
+        try:
+            value = eval(self.code, {"__builtins__": {}}, scope)  # noqa: S307 - parsed to arithmetic above
+        except NameError as error:
+            raise SizingError(f"{self.where}: {error} in {self.text!r}") from None
+        except (ArithmeticError, ValueError, TypeError) as error:
+            raise SizingError(f"{self.where}: {self.text!r} cannot be evaluated ({error})") from None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{self.where}: {self.text!r} gives {value!r}, not a finite number")
+        return float(value)
+
+
+# CANDIDATE
+
+@dataclasses.dataclass(frozen=True)
+class Size:
+    name: str
+    device: str  # 'pmos' or 'nmos'
+    width: float  # um, one finger
+    length: float  # um
+    fingers: int
+
+    @property
+    def total_width(self):
+        return self.width * self.fingers
+
+
+@dataclasses.dataclass
+class Entry:
+    """One branch, stack inequality, offset term, pole or noise source of a candidate."""
+    name: str
+    fields: dict
+    squarers: tuple  # squarers whose input u the entry is evaluated at, empty for a global entry
+    count: int = 1  # identical branches, devices or sources that the entry stands for
+
+
+@dataclasses.dataclass
+class Candidate:
+    name: str
+    path: Path
+    bias: dict
+    supply_bias: dict
+    inputs: dict
+    squarer: dict
+    sizes: dict
+    branches: list
+    stacks: list
+    offsets: list
+    poles: list
+    noises: list
+
+
+def _ordered(table, where):
+    return {name: Expression.parse(text, f"{where}.{name}") for name, text in table.items()}
+
+
+def _entries(raw, key, fields, optional=()):
+    found = []
+    for index, item in enumerate(raw.get(key, [])):
+        where = f"{key} {index + 1}"
+        if not isinstance(item, dict):
+            raise SizingError(f"{where}: not a table")
+        name = item.get("name", where)
+        where = f"{key} {name!r}"
+        unknown = set(item) - set(fields) - set(optional) - {"name", "squarers", "count"}
+        if unknown:
+            raise SizingError(f"{where}: unknown key {', '.join(sorted(unknown))}")
+        missing = [field for field in fields if field not in item]
+        if missing:
+            raise SizingError(f"{where}: no {', '.join(missing)}")
+        squarers = item.get("squarers", [])
+        if (not isinstance(squarers, list) or len(set(squarers)) != len(squarers)
+                or any(not isinstance(number, int) or isinstance(number, bool) for number in squarers)):
+            raise SizingError(f"{where}: squarers must be a list of distinct squarer numbers")
+        count = item.get("count", 1)
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise SizingError(f"{where}: count must be a whole number of at least 1")
+        parsed = {}
+        for field in list(fields) + [field for field in optional if field in item]:
+            value = item[field]
+            parsed[field] = value if field in ("kind", "size", "reference", "source") else Expression.parse(value, f"{where}.{field}")
+        if any(entry.name == name for entry in found):
+            raise SizingError(f"{where}: two {key} entries share the name {name!r}")
+        found.append(Entry(name, parsed, tuple(squarers), count))
+    return found
+
+
+def load(path):
+    """Read a candidate from a TOML file, refusing anything it does not know."""
+    path = Path(path)
+    if not path.is_file() and (CANDIDATES / f"{path}.toml").is_file():
+        path = CANDIDATES / f"{path}.toml"
+    if not path.is_file():
+        raise SizingError(f"no candidate file {path}")
+    try:
+        raw = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    known = {"name", "bias", "supply_bias", "inputs", "squarer", "sizes", "branch", "stack", "offset", "pole", "noise"}
+    unknown = set(raw) - known
+    if unknown:
+        raise SizingError(f"{path}: unknown key {', '.join(sorted(unknown))}")
+    for needed in ("name", "bias", "inputs", "sizes", "branch"):
+        if needed not in raw:
+            raise SizingError(f"{path}: no [{needed}]")
+
+    sizes = {}
+    for name, item in raw["sizes"].items():
+        try:
+            size = Size(name, item["device"], float(item["w"]), float(item["l"]), int(item["fingers"]))
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{path}: size {name!r} needs device, w, l and fingers") from None
+        if size.device not in ("pmos", "nmos") or size.width <= 0 or size.length <= 0 or size.fingers < 1:
+            raise SizingError(f"{path}: size {name!r} is not a device the table holds")
+        sizes[name] = size
+
+    branches = _entries(raw, "branch", ("current", "source"))
+    for branch in branches:
+        if branch.fields["source"] not in sizes:
+            raise SizingError(f"branch {branch.name!r}: its current source {branch.fields['source']!r} is not a size of the candidate")
+    offsets = _entries(raw, "offset", ("kind",), ("size", "reference", "current", "reference_current", "weight", "value", "dv"))
+    needs = {"device": ("size", "current", "weight"), "pair": ("size", "reference", "current", "weight"),
+             "mean": ("value",), "drain": ("size", "current", "weight", "dv")}
+    for term in offsets:
+        kind = term.fields["kind"]
+        if kind not in needs:
+            raise SizingError(f"offset {term.name!r}: unknown kind {kind!r}; known: {', '.join(needs)}")
+        missing = [field for field in needs[kind] if field not in term.fields]
+        if missing:
+            raise SizingError(f"offset {term.name!r}: a {kind} term needs {', '.join(missing)}")
+        for field in ("size", "reference"):
+            if field in term.fields and term.fields[field] not in sizes:
+                raise SizingError(f"offset {term.name!r}: {term.fields[field]!r} is not a size of the candidate")
+    candidate = Candidate(
+        raw["name"], path, _ordered(raw["bias"], "bias"), _ordered(raw.get("supply_bias", {}), "supply_bias"),
+        _ordered(raw["inputs"], "inputs"), _ordered(raw.get("squarer", {}), "squarer"), sizes, branches,
+        _entries(raw, "stack", ("need", "have")), offsets, _entries(raw, "pole", ("g", "c")),
+        _entries(raw, "noise", ("size", "current", "gain")))
+    if "ib" not in candidate.bias:
+        raise SizingError(f"{path}: [bias] has no ib")
+    return candidate
+
+
+# OPERATING POINTS
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def ut(self):
+        return BOLTZMANN * (self.temp + 273.15) / CHARGE
+
+
+def corners():
+    """The multiplier's corners, as its locked limits file gives them."""
+    return {item["name"]: Corner(item["name"], item["process"], float(item["vdd"]), float(item["temp"]))
+            for item in devices.corners()}
+
+
+def limits():
+    """The multiplier's rows by name, as its locked limits file gives them."""
+    if not LIMITS.is_file():
+        raise SizingError(f"the limits file {LIMITS} is missing")
+    return {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
+
+
+class Point:
+    """Every name of a candidate evaluated at one corner and one pair of inputs."""
+
+    def __init__(self, candidate, table, corner, ix=0.0, iy=0.0, supply=False):
+        self.candidate, self.table, self.corner = candidate, table, corner
+        self.ix, self.iy = ix, iy
+        scope = {"ix": ix, "iy": iy, "vdd": corner.vdd, "ut": corner.ut, "temp": corner.temp, "pi": math.pi}
+        scope.update(self._functions())
+        scope.update(candidate.sizes)
+        for name, expression in candidate.bias.items():
+            scope[name] = expression(scope)
+        if supply:
+            for name, expression in candidate.supply_bias.items():
+                scope[name] = expression(scope)
+        for name, expression in candidate.inputs.items():
+            scope[name] = expression(scope)
+        self.scope = scope
+        self._squarers = {}
+
+    def _device(self, size, current, what):
+        if not isinstance(size, Size):
+            raise SizingError(f"{what}() takes a size of the candidate first, not {size!r}")
+        if not current > 0:
+            raise SizingError(f"{what}({size.name}, ...) at a current of {current!r} A; a device needs a positive current")
+        try:
+            return self.table.point(size.device, self.corner.name, size.total_width, size.length, current)
+        except devices.TableError as error:
+            raise SizingError(f"{what}({size.name}, {current:.3g}): {error}") from None
+
+    def _functions(self):
+        def quantity(field):
+            return lambda size, current: getattr(self._device(size, current, field), field)
+
+        functions = {field: quantity(field) for field in ("vgs", "vth", "gm", "gm_id", "n", "cgg", "gds", "vdsat")}
+        functions.update({
+            "vsg": quantity("vgs"),
+            "gms": lambda size, current: self._device(size, current, "gms").gm * self._device(size, current, "gms").n,
+            "well": lambda area, perimeter, volts=0.0: devices.well_capacitance(area, perimeter, volts),
+            "sqrt": math.sqrt, "log": math.log, "exp": math.exp, "abs": abs, "min": min, "max": max,
+        })
+        return functions
+
+    def squarer(self, number):
+        """The scope of one squarer: each input named with the squarer's number, such as u3 or
+        sign3, is seen there without it, as u or sign."""
+        if number not in self._squarers:
+            name = f"u{number}"
+            if name not in self.scope:
+                raise SizingError(f"the candidate has no input {name} for squarer {number}")
+            own = {key[:-len(str(number))]: self.scope[key] for key in self.candidate.inputs
+                   if key.endswith(str(number)) and key[:-len(str(number))].isidentifier()}
+            scope = dict(self.scope, **own)
+            for key, expression in self.candidate.squarer.items():
+                scope[key] = expression(scope)
+            self._squarers[number] = scope
+        return self._squarers[number]
+
+    def each(self, entry):
+        """(label, scope) for every squarer the entry names, or once for a global entry."""
+        if not entry.squarers:
+            return [(entry.name, self.scope)]
+        return [(f"{entry.name} (squarer {number})", self.squarer(number)) for number in entry.squarers]
+
+
+def grid(step=INPUT_STEP):
+    count = round(FULL_INPUT / step)
+    values = [n * step for n in range(-count, count + 1)]
+    return [(ix, iy) for ix in values for iy in values]
+
+
+# SUPPLY
+
+@dataclasses.dataclass
+class Supply:
+    corner: str
+    ib: str  # which bias: 'ib' or 'supply'
+    worst: float  # A
+    at: tuple  # (ix, iy) of the worst
+    zero: float  # A, at Ix = Iy = 0
+    branches: dict  # name: A at the worst input
+
+
+def supply(candidate, table, corner, budgeted=False, inputs=None):
+    """Sum of every branch from vdd, greatest over the input grid, and at zero input."""
+    best, zero = None, None
+    for ix, iy in inputs or grid():
+        point = Point(candidate, table, corner, ix, iy, supply=budgeted)
+        currents = {}
+        for branch in candidate.branches:
+            for label, scope in point.each(branch):
+                current = branch.fields["current"](scope)
+                if current < 0:
+                    raise SizingError(f"branch {label!r} would carry {current * 1e9:.1f} nA at Ix = {ix * 1e9:.0f} nA, "
+                                      f"Iy = {iy * 1e9:.0f} nA; no branch may carry a negative current")
+                currents[label] = current * branch.count
+        total = sum(currents.values())
+        if ix == 0 and iy == 0:
+            zero = total
+        if best is None or total > best[0]:
+            best = (total, (ix, iy), currents)
+    if zero is None:
+        raise SizingError("the supply is summed over inputs that leave out Ix = Iy = 0")
+    return Supply(corner.name, "supply" if budgeted else "ib", best[0], best[1], zero, best[2])
+
+
+# STACK
+
+@dataclasses.dataclass
+class Margin:
+    name: str
+    corner: str
+    at: tuple
+    have: float  # V
+    need: float  # V
+
+    @property
+    def margin(self):
+        return self.have - self.need
+
+
+def stacks(candidate, table, corner_list, inputs=None):
+    """The least margin of every stack inequality over the corners and the input grid."""
+    worst = {}
+    for corner in corner_list:
+        for ix, iy in inputs or grid(FULL_INPUT / 2):
+            point = Point(candidate, table, corner, ix, iy)
+            for entry in candidate.stacks:
+                for label, scope in point.each(entry):
+                    found = Margin(label, corner.name, (ix, iy), entry.fields["have"](scope), entry.fields["need"](scope))
+                    if label not in worst or found.margin < worst[label].margin:
+                        worst[label] = found
+    return list(worst.values())
+
+
+# OFFSET
+
+@dataclasses.dataclass
+class Term:
+    name: str
+    kind: str
+    weight: float  # A per unit of relative error, or 1 for a mean term
+    sigma: float  # A at one sigma, 0 for a mean term
+    mean: float  # A
+    size: str = ""
+    current: float = 0.0  # A through the device
+    count: int = 1  # independent terms alike, each of this sigma; a mean is already the sum of them
+
+
+@dataclasses.dataclass
+class Offset:
+    corner: str
+    terms: list
+    mean: float
+    sigma: float
+
+    @property
+    def figure(self):
+        return abs(self.mean) + 3 * self.sigma
+
+
+def _relative_sigma(point, size, current):
+    """One sigma of a device's current error from its threshold and current-factor mismatch."""
+    device = point._device(size, current, "mismatch")
+    mismatch = devices.mismatch(size.device)
+    vth = mismatch.sigma_vth(size.total_width, size.length, size.fingers)
+    beta = mismatch.sigma_beta(size.total_width, size.length, size.fingers)
+    return math.hypot(device.gm_id * vth, beta)
+
+
+def offset(candidate, table, corner):
+    """Every term of the output offset at zero input, with its weight."""
+    point = Point(candidate, table, corner)
+    terms = []
+    for entry in candidate.offsets:
+        fields, kind = entry.fields, entry.fields["kind"]
+        for label, scope in point.each(entry):
+            if kind == "mean":
+                terms.append(Term(label, kind, 1.0, 0.0, entry.count * fields["value"](scope), count=entry.count))
+                continue
+            size = candidate.sizes[fields["size"]]
+            current, weight = fields["current"](scope), fields["weight"](scope)
+            if kind == "drain":
+                device = point._device(size, current, "drain")
+                terms.append(Term(label, kind, weight, 0.0, entry.count * weight * device.gds / current * fields["dv"](scope),
+                                  size.name, current, entry.count))
+                continue
+            relative = _relative_sigma(point, size, current)
+            if kind == "pair":
+                reference = candidate.sizes[fields["reference"]]
+                reference_current = fields["reference_current"](scope) if "reference_current" in fields else current
+                relative = math.hypot(relative, _relative_sigma(point, reference, reference_current))
+            terms.append(Term(label, kind, weight, abs(weight) * relative, 0.0, size.name, current, entry.count))
+    if not terms:
+        raise SizingError(f"{candidate.name}: the candidate lists no offset term")
+    return Offset(corner.name, terms, sum(term.mean for term in terms),
+                  math.sqrt(sum(term.count * term.sigma ** 2 for term in terms)))
+
+
+# TWO-PATH RESPONSE
+
+@dataclasses.dataclass
+class Response:
+    case: str
+    corner: str
+    gain: float  # low-frequency |H|
+    bandwidth: float  # Hz, where |H| first falls 3 dB below its low-frequency value
+    peaking: float  # dB, greatest rise above the low-frequency value
+    ratio: float  # slowest pole of the fast path over that of the other path
+    poles: dict  # squarer: poles in Hz
+
+
+CASES = {  # input driven, other input, squarer on the sum, squarer on the driven input alone
+    "ix, iy = +200 nA": ("ix", FULL_INPUT, 3, 1),
+    "ix, iy = -200 nA": ("ix", -FULL_INPUT, 3, 1),
+    "iy, ix = +200 nA": ("iy", FULL_INPUT, 3, 2),
+    "iy, ix = -200 nA": ("iy", -FULL_INPUT, 3, 2),
+}
+
+
+def _poles(candidate, scope_of, number):
+    poles = []
+    for entry in candidate.poles:
+        if entry.squarers and number not in entry.squarers:
+            continue
+        scope = scope_of(number) if entry.squarers else scope_of(None)
+        conductance, capacitance = entry.fields["g"](scope), entry.fields["c"](scope)
+        if conductance <= 0 or capacitance <= 0:
+            raise SizingError(f"pole {entry.name!r}: g and c must be positive")
+        poles.append(conductance / (2 * math.pi * capacitance))
+    return poles
+
+
+def _slope(candidate, table, corner, number, ix, iy):
+    """d(i4)/du of one squarer, by a central difference of 1 nA."""
+    values = []
+    for step in (-1e-9, 1e-9):
+        point = Point(candidate, table, corner, ix, iy)
+        scope = dict(point.scope)
+        if f"u{number}" not in scope:
+            raise SizingError(f"the candidate has no input u{number} for squarer {number}")
+        scope[f"u{number}"] += step
+        point.scope = scope
+        if "i4" not in candidate.squarer:
+            raise SizingError("[squarer] defines no i4, the squarer's output current")
+        values.append(point.squarer(number)["i4"])
+    return (values[1] - values[0]) / 2e-9
+
+
+def response(candidate, table, corner, case):
+    driven, other, summed, alone = CASES[case]
+    ix, iy = (0.0, other) if driven == "ix" else (other, 0.0)
+    point = Point(candidate, table, corner, ix, iy)
+
+    def scope_of(number):
+        return point.scope if number is None else point.squarer(number)
+
+    gains = {summed: _slope(candidate, table, corner, summed, ix, iy), alone: -_slope(candidate, table, corner, alone, ix, iy)}
+    poles = {number: _poles(candidate, scope_of, number) for number in gains}
+    if not poles[summed] or not poles[alone]:
+        raise SizingError(f"{candidate.name}: no pole is given for squarer {summed} or {alone}")
+
+    def h(frequency):
+        return sum(gain * math.prod(1 / (1 + 1j * frequency / pole) for pole in poles[number]) for number, gain in gains.items())
+
+    low = abs(h(SWEEP[0] / 10))
+    if low == 0:
+        raise SizingError(f"{case}: the two paths cancel at low frequency")
+    start, stop, density = SWEEP
+    frequencies = [start * 10 ** (n / density) for n in range(int(density * math.log10(stop / start)) + 1)]
+    ratios = [abs(h(frequency)) / low for frequency in frequencies]
+    bandwidth = math.inf
+    for (f1, r1), (f2, r2) in zip(zip(frequencies, ratios), zip(frequencies[1:], ratios[1:])):
+        if r2 < 1 / math.sqrt(2) <= r1:
+            share = (math.log(r1) - math.log(1 / math.sqrt(2))) / (math.log(r1) - math.log(r2))
+            bandwidth = f1 * (f2 / f1) ** share
+            break
+    peaking = max(0.0, 20 * math.log10(max(ratios)))
+    slowest = {number: min(found) for number, found in poles.items()}
+    ratio = max(slowest.values()) / min(slowest.values())
+    return Response(case, corner.name, low, bandwidth, peaking, ratio, poles)
+
+
+# NOISE
+
+@dataclasses.dataclass
+class Noise:
+    corner: str
+    at: tuple
+    density: float  # A/sqrt(Hz)
+    sources: dict  # name: A^2/Hz at the output
+
+
+def noise(candidate, table, corner, ix=0.0, iy=0.0):
+    """Output noise current at 10 kHz, the frequency of the table's flicker figure: each source's
+    drain noise density times its gain to the output, squared."""
+    point = Point(candidate, table, corner, ix, iy)
+    sources = {}
+    for entry in candidate.noises:
+        size = candidate.sizes[entry.fields["size"]] if entry.fields["size"] in candidate.sizes else None
+        if size is None:
+            raise SizingError(f"noise {entry.name!r}: {entry.fields['size']!r} is not a size of the candidate")
+        for label, scope in point.each(entry):
+            current, gain = entry.fields["current"](scope), entry.fields["gain"](scope)
+            device = point._device(size, current, "noise")
+            sources[label] = entry.count * gain ** 2 * (device.noise_white + device.noise_flicker)
+    if not sources:
+        raise SizingError(f"{candidate.name}: the candidate lists no noise source")
+    return Noise(corner.name, (ix, iy), math.sqrt(sum(sources.values())), sources)
+
+
+# THE BOUND
+
+@dataclasses.dataclass
+class Bound:
+    corner: str
+    terms: int
+    weight: float  # A
+    area: float  # um^2 of a loop device sized for its share of the offset budget
+    pole_per_ua: float  # Hz per uA of the loop device's current
+
+
+def bound(candidate, table, corner, budget=None):
+    """Pole per uA of the heaviest loop device, its area set by an equal share of the offset budget.
+
+    The share is the budget at 3 sigma, less what is kept back, split evenly over every random term.
+    The threshold part alone is counted, which in weak inversion outweighs the current factor."""
+    found = offset(candidate, table, corner)
+    random = [term for term in found.terms if term.sigma > 0]
+    loop = [term for term in random if term.kind == "device"]
+    if not loop:
+        raise SizingError(f"{candidate.name}: no offset term of kind device, so no loop device to size")
+    budget = budget if budget is not None else _offset_limit() * (1 - KEPT_BACK)
+    number = sum(term.count for term in random)
+    share = budget / 3 / math.sqrt(number)
+    heaviest = max(loop, key=lambda term: (abs(term.weight), term.name))
+    size = candidate.sizes[heaviest.size]
+    operating = Point(candidate, table, corner)._device(size, heaviest.current, "bound")
+    unit = devices.mismatch(size.device).sigma_vth(1.0, 1.0)  # V of a 1 um by 1 um device
+    needed = share / abs(heaviest.weight) / operating.gm_id
+    area = (unit / needed) ** 2
+    per_area = operating.cgg / (size.total_width * size.length)
+    pole = operating.gm_id * 1e-6 / (2 * math.pi * per_area * area)
+    return Bound(corner.name, number, heaviest.weight, area, pole)
+
+
+# REPORT
+
+def _offset_limit():
+    row = limits().get("output_offset")
+    if row is None or "max" not in row:
+        raise SizingError("the limits file has no output_offset row with a max")
+    return row["max"] * 1e-9
+
+
+def worst(items, key):
+    """The item with the greatest key; ties go to the greatest name, so the order never matters."""
+    items = list(items)
+    if not items:
+        raise SizingError("nothing to pick a worst from")
+    return max(items, key=lambda item: (key(item), str(getattr(item, "corner", "")), str(getattr(item, "name", ""))))
+
+
+@dataclasses.dataclass
+class Figure:
+    row: str
+    value: float  # in the row's unit
+    unit: str
+    limit: str  # 'max 3.0' or 'min 1.0'
+    met: bool
+    where: str
+    lines: list  # the figure's own terms, one a line
+
+
+def judge(value, minimum=None, maximum=None):
+    """True when value lies within the bounds that are given."""
+    if minimum is None and maximum is None:
+        raise SizingError("a row needs a min or a max")
+    return (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
+
+
+def _point(at):
+    return f"Ix = {at[0] * 1e9:.0f} nA, Iy = {at[1] * 1e9:.0f} nA"
+
+
+def figures(candidate, table=None, corner_names=None):
+    """The six figures of a candidate, each judged against its row of the specification."""
+    table = table or devices.load()
+    rows = limits()
+    every = corners()
+    if corner_names is not None:
+        unknown = [name for name in corner_names if name not in every]
+        if unknown:
+            raise SizingError(f"unknown corner {', '.join(unknown)}; known: {', '.join(every)}")
+        every = {name: every[name] for name in corner_names}
+
+    def bounds(name):
+        if name not in rows or not ({"min", "max"} & set(rows[name])):
+            raise SizingError(f"the limits file has no bound for the row {name}")
+        return rows[name].get("min"), rows[name].get("max")
+
+    found = []
+
+    # SUPPLY
+    low, high = bounds("supply_current")
+    sums = [supply(candidate, table, corner, budgeted) for corner in every.values() for budgeted in (False, True)]
+    at_ib = worst((item for item in sums if item.ib == "ib"), lambda item: item.worst)
+    budgeted = worst((item for item in sums if item.ib == "supply"), lambda item: item.worst)
+    lines = [f"{at_ib.worst * 1e6:.3f} uA at ib ({at_ib.corner}, {_point(at_ib.at)}), "
+             f"{at_ib.zero * 1e6:.3f} uA at zero input"]
+    lines += [f"{name:40s} {current * 1e9:8.1f} nA" for name, current in sorted(budgeted.branches.items(), key=lambda item: -item[1])]
+    found.append(Figure("supply_current", budgeted.worst * 1e6, "uA", f"max {high}",
+                        judge(budgeted.worst * 1e6, low, high), f"{budgeted.corner}, {_point(budgeted.at)}, supply bias", lines))
+
+    # OFFSET
+    limit = _offset_limit()
+    budget = limit * (1 - KEPT_BACK)
+    offsets = [offset(candidate, table, corner) for name, corner in every.items() if name in rows["output_offset"].get("corners", every)]
+    if not offsets:
+        raise SizingError("no corner of the offset row is among the corners asked for")
+    heaviest = worst(offsets, lambda item: item.figure)
+    lines = [f"mean {heaviest.mean * 1e9:+.3f} nA, sigma {heaviest.sigma * 1e9:.3f} nA over "
+             f"{sum(term.count for term in heaviest.terms)} terms, "
+             f"budget {budget * 1e9:.2f} nA after {KEPT_BACK:.0%} kept back"]
+    for term in sorted(heaviest.terms, key=lambda term: (-max(term.sigma, abs(term.mean)), term.name)):
+        share = (f"sigma {term.sigma * 1e9:.3f} nA" + (f" each of {term.count}" if term.count > 1 else "")
+                 if term.kind in ("device", "pair") else f"mean {term.mean * 1e9:+.3f} nA")
+        weight = f"weight {term.weight * 1e9:8.1f} nA" if term.kind != "mean" else " " * 18
+        lines.append(f"{term.name:48s} {term.kind:6s} {weight}  {share}")
+    found.append(Figure("output_offset", heaviest.figure * 1e9, "nA", f"max {budget * 1e9:.2f} (row {limit * 1e9:.0f})",
+                        heaviest.figure <= budget, heaviest.corner, lines))
+
+    # STACK
+    margins = stacks(candidate, table, list(every.values()))
+    if not margins:
+        raise SizingError(f"{candidate.name}: the candidate lists no stack inequality")
+    least = worst(margins, lambda item: -item.margin)
+    lines = [f"{item.name:40s} {item.margin * 1e3:7.1f} mV at {item.corner}, {_point(item.at)} "
+             f"(have {item.have:.3f} V, need {item.need:.3f} V)" for item in sorted(margins, key=lambda item: (item.margin, item.name))]
+    found.append(Figure("stack", least.margin * 1e3, "mV", "min 0", least.margin >= 0,
+                        f"{least.name}, {least.corner}, {_point(least.at)}", lines))
+
+    # BANDWIDTH AND PEAKING
+    # A candidate of fewer than three squarers is judged on the cases that its inputs hold.
+    cases = [case for case, (driven, other, summed, alone) in CASES.items()
+             if f"u{summed}" in candidate.inputs and f"u{alone}" in candidate.inputs]
+    if not cases:
+        raise SizingError(f"{candidate.name}: no case of the two-path response has both its squarers among the inputs")
+    responses = [response(candidate, table, corner, case) for corner in every.values() for case in cases]
+    lines = [f"cases left out, for want of their squarers' inputs: {case}" for case in CASES if case not in cases]
+    lines += [f"{item.corner:8s} {item.case:18s} gain {item.gain:.3f}  f-3dB {item.bandwidth / 1e6:8.3f} MHz  "
+             f"peaking {item.peaking:5.2f} dB  pole ratio {item.ratio:.2f}" for item in responses]
+    low, high = bounds("bandwidth")
+    slowest = worst(responses, lambda item: -item.bandwidth)
+    found.append(Figure("bandwidth", slowest.bandwidth / 1e6, "MHz", f"min {low}", judge(slowest.bandwidth / 1e6, low, high),
+                        f"{slowest.corner}, {slowest.case}", lines))
+    low, high = bounds("peaking")
+    peaked = worst(responses, lambda item: item.peaking)
+    found.append(Figure("peaking", peaked.peaking, "dB", f"max {high}", judge(peaked.peaking, low, high),
+                        f"{peaked.corner}, {peaked.case}", []))
+
+    # NOISE
+    low, high = bounds("output_noise")
+    densities = [noise(candidate, table, corner, ix, iy) for corner in every.values() for ix, iy in ((0.0, 0.0), (FULL_INPUT, FULL_INPUT))]
+    loudest = worst(densities, lambda item: item.density)
+    lines = [f"{name:40s} {math.sqrt(value) * 1e12:8.3f} pA/rtHz" for name, value in sorted(loudest.sources.items(), key=lambda item: -item[1])]
+    found.append(Figure("output_noise", loudest.density * 1e12, "pA/rtHz", f"max {high} (stretch)",
+                        judge(loudest.density * 1e12, low, high), f"{loudest.corner}, {_point(loudest.at)}", lines))
+
+    # BOUND
+    poles = [bound(candidate, table, corner) for name, corner in every.items() if name in rows["output_offset"].get("corners", every)]
+    tightest = worst(poles, lambda item: -item.pole_per_ua)
+    lines = [f"{tightest.terms} random terms share the budget, heaviest weight {tightest.weight * 1e9:.0f} nA, "
+             f"loop device of {tightest.area:.0f} um^2"]
+    found.append(Figure("bound", tightest.pole_per_ua / 1e6, "MHz/uA", "none", True, tightest.corner, lines))
+    return found
+
+
+def report(candidate, table=None, out=sys.stdout):
+    """Every figure beside its row of the specification, with the worst corner of each."""
+    lines = [f"{candidate.name} ({candidate.path.name})"]
+    for figure in figures(candidate, table):
+        verdict = "" if figure.row == "bound" else ("met" if figure.met else "MISSED")
+        lines.append(f"{figure.row:15s} {figure.value:9.3f} {figure.unit:8s} {figure.limit:22s} {verdict:6s} worst at {figure.where}")
+        lines += [f"    {line}" for line in figure.lines]
+    out.write("\n".join(lines) + "\n")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gauge_quad.sizing",
+                                     description="Supply, offset, stack, two-path response, noise and the bound of a candidate.")
+    parser.add_argument("candidate", help="a candidate TOML file, or the name of one in gauge_quad/candidates")
+    args = parser.parse_args(argv)
+    try:
+        report(load(args.candidate))
+    except (SizingError, devices.TableError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
