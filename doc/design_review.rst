@@ -15,8 +15,11 @@ Findings of the first review
 ----------------------------
 
 The library core (``gauge_quad.kit``, ``device``, ``mirror``, ``pair``, ``quad``, ``guard``,
-``route`` and ``rules``) and the test cells ``mirror12``, ``tlquad`` and ``cascode12`` with their
-benches are built. The sizing module, the squarer, the multiplier and the reference are not.
+``route``, ``rules``, ``devices`` and ``sizing``) and the test cells ``mirror12``, ``tlquad`` and
+``cascode12`` with their benches are built. The squarer, the multiplier and the reference are not.
+The sizing figures in the table come from ``python -m gauge_quad.sizing`` and
+``tests/test_sizing_compare.py`` at the commit that added the module, and ``doc/sizing.rst`` gives
+them in full.
 
 The ``mirror12`` figures in the table come from ``signoff run signoff/primitives.toml`` on the
 extracted netlist of ``mirror12``, at the commit that made each unit three gates of W = 6 um and
@@ -42,7 +45,11 @@ corner. DRC and LVS are clean in both runs.
      - ``gauge_quad.sizing`` sums every branch from vdd at the worst input, and the squarer study
        uses scaled loop currents with outputs summed in place.
      - The study's supply estimate against the dc sweep at its worst point.
-     - open (the sizing module)
+     - Sizing part covered. ``gauge_quad.sizing`` sums every branch over the dc grid of inputs and
+       at zero input, budgeted at ``ib`` = 240 nA. On the comparison squarer it gives 8.79 uA at
+       u = +400 nA against 8.73 uA from the dc sweep at tt (``test_supply_against_the_dc_sweep``).
+       The class-A baseline draws 25.5 uA at Ix = Iy = +200 nA (29.1 uA at 240 nA). The study's
+       attempts are open (the squarer study).
    * - B2, offset terms left out
      - About 20 terms of some 400 nA weight share the 8 nA budget, not four loop terms, and n*UT
        falls to 24 mV at ss_cold.
@@ -50,7 +57,11 @@ corner. DRC and LVS are clean in both runs.
      - ``sizing`` lists every term with its weight and budgets \|mean\| + 3 sigma at the worst
        corner, with 20 % kept back for a 40-sample estimate.
      - The estimate against the 40-seed offset run at one corner.
-     - open (the sizing module)
+     - Covered for the estimate. ``sizing`` lists every term with its weight and judges
+       \|mean\| + 3 sigma at tt, ss_cold and ff_hot against the row less 20 %. On the comparison
+       squarer the estimate's sigma is 5.9 nA against 6.9 nA over 40 seeds at tt
+       (``test_offset_against_forty_seeds``). The baseline lists 41 random terms and reaches
+       56 nA at ss_cold.
    * - B3, bound between offset, bandwidth and supply
      - Loop devices sized for the offset row have poles of 0.15 MHz to 0.45 MHz, and 1 MHz needs
        some 20 uA of supply.
@@ -58,7 +69,11 @@ corner. DRC and LVS are clean in both runs.
      - The bound and its levers are written in the plan. The offset row is kept, and bandwidth is
        the row given up if three attempts fail.
      - The squarer study's three attempts, every row at tt, ss_cold and ff_hot.
-     - open (the sizing module for the estimates, the squarer study for the attempts)
+     - Estimate covered. ``sizing`` gives the bound as the pole per uA of the heaviest loop device
+       sized for an equal share of the budget: 0.82 MHz per uA for the comparison squarer (10
+       random terms) and 0.20 MHz per uA for the baseline (41 terms), against the plan's
+       0.77 MHz per uA for 16 terms (``test_bound_by_hand``). The attempts are open (the squarer
+       study).
    * - B4, irrational IC
      - IC = 2*sqrt(2)*IB drawn as 14:5 leaves +8 nA at the output, which is the whole offset
        budget.
@@ -67,8 +82,8 @@ corner. DRC and LVS are clean in both runs.
        the offset budget, or IC comes from a geometric-mean loop.
      - The library's m:n ratio tests, and the offset estimate with the ratio term listed.
      - Library part covered. ``gauge_quad.mirror`` draws 17:6 and 6:17 with exact finger counts
-       read from the drawn cell (``tests/test_mirror.py``). The offset term is open (the sizing
-       module).
+       read from the drawn cell (``tests/test_mirror.py``). The baseline candidate lists the 17:6
+       ratio as a mean term of -1.39 nA.
    * - L1, two paths with unequal poles
      - The gain from Ix is squarer 3 (1.91) less squarer 1 (1.41). A faster squarer 3 lets the
        response rise towards 11.7 dB, and THD at 50 kHz reaches 5 % to 9 % with poles near
@@ -77,7 +92,10 @@ corner. DRC and LVS are clean in both runs.
      - A 2 dB peaking row, a two-path model in ``sizing``, and the poles of the two paths matched
        within a ratio of 1.4 at every corner.
      - The ac bench at all five corners.
-     - open (the sizing module for the model, the squarer study for the attempts)
+     - Model covered. ``sizing`` evaluates both inputs with the other at +200 nA and -200 nA at
+       every corner and prints the pole ratio. Against the ac run of two comparison squarers at tt
+       it gives 206 kHz and 0.26 dB where the simulation gives 175 kHz and 0.07 dB
+       (``test_two_path_response_against_ac``). The ac bench of the multiplier is open.
    * - L2, stack headroom
      - B sits two source-gate voltages above G. A strong-inversion feed has no room at ss_cold and
        1.08 V, and a grounded G takes M4 out of saturation at ff_hot.
@@ -89,8 +107,11 @@ corner. DRC and LVS are clean in both runs.
      - Quad stack measured, and two inequalities fail. The ``quad`` bench runs G at 0.20 V and
        0.25 V with the drains on vss and at G - 0.1 V at all five corners, and prints the stack.
        At ss_cold and 1.08 V the feeds of B keep 0.092 V. At ff_hot, with the drains at G - 0.1 V,
-       M1 and M4 keep 0.11 V of VSD at 25 nA and leave saturation. The stack check of ``sizing`` is
-       open (the sizing module).
+       M1 and M4 keep 0.11 V of VSD at 25 nA and leave saturation. The stack check of ``sizing`` runs
+       every inequality at every corner over the inputs, with cases 1 mV either side
+       (``test_stack_one_millivolt_either_side``), and matches the operating point of the
+       comparison squarer within 10 mV on nodes a, b and c. It finds the sink under d3 out of
+       saturation at ff_hot and u = -400 nA, as the operating point does.
    * - L3, NMOS copies whose drain moves
      - An NMOS copy at 200 nA changes by 6 % to 8 % over 0.3 V of drain, which puts -46 nA to
        -67 nA on the output through the pedestal copies.
@@ -124,9 +145,11 @@ corner. DRC and LVS are clean in both runs.
      - The reference's dc bench over the new range, its startup bench at ff_hot, the quad bench
        over the new range, and the noise estimate against ``.noise``.
      - Quad range measured. The ``quad`` bench covers loop currents from 25 nA to 1.2 uA, and both
-       law rows are missed after extraction (3.14 % and 3.10 %, both at ss_cold). The rest is open
-       (the sizing module for the noise weights, the reference for the start-up and the load range,
-       the multiplier for the pedestal).
+       law rows are missed after extraction (3.14 % and 3.10 %, both at ss_cold). The noise estimate
+       weights each source by its gain to the output and gives 1.96 pA/rtHz at 10 kHz against
+       1.88 pA/rtHz from ``.noise`` of the comparison squarer (``test_noise_against_noise_analysis``).
+       The rest is open (the reference for the start-up and the load range, the multiplier for the
+       pedestal).
    * - O1, the noise bench reads zero
      - With ``iout`` held by an ideal source, ``.noise`` of that node reads exactly 0 and meets
        the 1 pA/sqrt(Hz) row. ngspice-45 refuses ``.noise`` on a current.
@@ -153,7 +176,10 @@ corner. DRC and LVS are clean in both runs.
        them as capacitors measured from the layout (``extracted = "path"``).
      - The ac bench at tt with and without the well capacitors against ``sizing``, and a hand
        calculation of one well.
-     - open (the sizing module for the estimate, the multiplier for the netlist)
+     - Sizing part covered. ``sizing`` counts each loop well from the kit's diode parameters
+       (``well``). One well of 730 um^2 and 132 um of edge gives 119 fF at zero bias, and an ngspice
+       run of the kit's diode agrees (``tests/test_devices.py``). The netlist with the well
+       capacitors and the ac run with and without them are open (the multiplier).
    * - O4, the held output sits above the squarer's output device
      - With G at 0.25 V node C sits near 0.53 V while the bench holds ``iout`` at 0.60 V, so M4
        would conduct backwards if its drain were the output.
@@ -162,7 +188,8 @@ corner. DRC and LVS are clean in both runs.
        budgets.
      - The stack check of ``sizing`` with the output branch at vdd/2 at all five corners, and a
        case just past the limit.
-     - open (the sizing module)
+     - Covered in ``sizing``. The candidates hold MO against vdd/2 and the pedestal against vdd/2
+       at all five corners. MO keeps 328 mV at ff_hot in the baseline.
    * - O5, the quad's 2 % row does not protect the multiplier
      - A law error common to the three squarers leaves that error times 400 nA at the output. A
        quad at the 2 % row gives 8 nA of offset and about 5 % nonlinearity.
