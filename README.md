@@ -28,6 +28,8 @@ ngspice runs on the kit's models with `PDK=ihp-sg13g2` (the Makefile sets it, be
 | `make` | netlists from xschem into `build/netlist/`, layouts into `build/gds/`, the own layout checks, then `signoff run` on every configuration |
 | `make rules` | the own layout checks (`python -m gauge_quad.rules GDS...`) on every built layout |
 | `make test` | the Python tests (pytest), the own layout checks, then the same sign-off runs |
+| `python -m gauge_quad.sizing class_a` | the sizing figures of a candidate in `gauge_quad/candidates`, each beside its row |
+| `python -m gauge_quad.characterise` | writes the device table `gauge_quad/devices.csv` from the kit's models |
 
 CI (`.ci/run`) installs what it uses, runs `make test` from a clean clone and prints `signoff/pending`. It fails when a test or a sign-off run fails.
 
@@ -39,7 +41,7 @@ CI (`.ci/run`) installs what it uses, runs `make test` from a clean clone and pr
 | `tlquad` | up-down PMOS translinear quad, each device in a well tied to its source, M1 and M4 split about a two-row cross of M2 and M3 | `signoff/primitives.toml` |
 | `cascode12` | 1:2 cascoded NMOS copy at 200 nA, drawn as two stacked diodes, substrate tie ring | `signoff/primitives.toml` |
 
-The design notes are in `doc/`: `primitives.rst` for the test cells, `layout_checks.rst` for the own layout checks, `design_review.rst` for the project's review table, and `records/` for the recorded attempts behind a row that is out of reach. Open items, with their reasons, are in `signoff/pending`.
+The design notes are in `doc/`: `primitives.rst` for the test cells, `layout_checks.rst` for the own layout checks, `sizing.rst` for the sizing module and its comparison squarer, `design_review.rst` for the project's review table, and `records/` for the recorded attempts behind a row that is out of reach. Open items, with their reasons, are in `signoff/pending`.
 
 ## Repository
 
