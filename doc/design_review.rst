@@ -59,9 +59,10 @@ corner. DRC and LVS are clean in both runs.
      - The estimate against the 40-seed offset run at one corner.
      - Covered for the estimate. ``sizing`` lists every term with its weight and judges
        \|mean\| + 3 sigma at tt, ss_cold and ff_hot against the row less 20 %. On the comparison
-       squarer the estimate's sigma is 5.9 nA against 6.9 nA over 40 seeds at tt
-       (``test_offset_against_forty_seeds``). The baseline lists 41 random terms and reaches
-       56 nA at ss_cold.
+       squarer the estimate's sigma is 5.8 nA against 6.9 nA over 40 seeds at tt
+       (``test_offset_against_forty_seeds``), and \|mean\| + 3 sigma holds within 0.67 of the
+       runs at tt and ss_cold. At ff_hot it reads 0.55 of the run's, a listed miss
+       (``doc/sizing.rst``). The baseline lists 53 random terms and reaches 58 nA at ss_cold.
    * - B3, bound between offset, bandwidth and supply
      - Loop devices sized for the offset row have poles of 0.15 MHz to 0.45 MHz, and 1 MHz needs
        some 20 uA of supply.
@@ -70,9 +71,9 @@ corner. DRC and LVS are clean in both runs.
        the row given up if three attempts fail.
      - The squarer study's three attempts, every row at tt, ss_cold and ff_hot.
      - Estimate covered. ``sizing`` gives the bound as the pole per uA of the heaviest loop device
-       sized for an equal share of the budget: 0.82 MHz per uA for the comparison squarer (10
-       random terms) and 0.20 MHz per uA for the baseline (41 terms), against the plan's
-       0.77 MHz per uA for 16 terms (``test_bound_by_hand``). The attempts are open (the squarer
+       sized for an equal share of the budget: 0.59 MHz per uA for the comparison squarer (14
+       random terms) and 0.15 MHz per uA for the baseline (53 terms), against the plan's
+       0.77 MHz per uA for 16 terms at the whole 8 nA (``test_bound_by_hand``). The attempts are open (the squarer
        study).
    * - B4, irrational IC
      - IC = 2*sqrt(2)*IB drawn as 14:5 leaves +8 nA at the output, which is the whole offset
@@ -94,7 +95,7 @@ corner. DRC and LVS are clean in both runs.
      - The ac bench at all five corners.
      - Model covered. ``sizing`` evaluates both inputs with the other at +200 nA and -200 nA at
        every corner and prints the pole ratio. Against the ac run of two comparison squarers at tt
-       it gives 206 kHz and 0.26 dB where the simulation gives 175 kHz and 0.07 dB
+       it gives 170 kHz and 0.25 dB where the simulation gives 175 kHz and 0.07 dB
        (``test_two_path_response_against_ac``). The ac bench of the multiplier is open.
    * - L2, stack headroom
      - B sits two source-gate voltages above G. A strong-inversion feed has no room at ss_cold and
@@ -110,8 +111,8 @@ corner. DRC and LVS are clean in both runs.
        M1 and M4 keep 0.11 V of VSD at 25 nA and leave saturation. The stack check of ``sizing`` runs
        every inequality at every corner over the inputs, with cases 1 mV either side
        (``test_stack_one_millivolt_either_side``), and matches the operating point of the
-       comparison squarer within 10 mV on nodes a, b and c. It finds the sink under d3 out of
-       saturation at ff_hot and u = -400 nA, as the operating point does.
+       comparison squarer within 10 mV on nodes a, b and c and within 70 mV on d3. It finds the
+       sink under d3 out of saturation at ff_hot and u = -400 nA, as the operating point does.
    * - L3, NMOS copies whose drain moves
      - An NMOS copy at 200 nA changes by 6 % to 8 % over 0.3 V of drain, which puts -46 nA to
        -67 nA on the output through the pedestal copies.

@@ -100,10 +100,16 @@ use the functions ``vgs``, ``vsg``, ``vth``, ``gm``, ``gms``, ``gm_id``, ``n``, 
 
 An entry with ``squarers`` is evaluated for each squarer named, with ``u`` and any input named with
 the squarer's number (such as ``sign3``) seen without the number. ``count`` stands for identical
-branches or devices. The weights are worked by hand from I4 = I1*I2/I3 at zero input, with
-I2 = (IC + 4 IB) - I3 taken from node b, and the noise gains likewise. The bound takes the heaviest
-loop device term, gives it an equal share of the budget among all random terms, and returns the pole
-per uA of a device of that area.
+branches or devices. At the supply bias each name of ``[supply_bias]`` replaces its ``[bias]``
+entry and the later entries are worked out again, so ``ib = 240e-9`` alone also moves IC. A name
+that the sizing uses itself, such as ``vdd``, is refused in a candidate.
+
+The offset lists one random term a device. The weights are worked by hand from I4 = I1*I2/I3 at
+zero input, with I2 = (IC + 4 IB) - I3 taken from node b. A diode shared by copies weighs what its
+copies weigh together (MC0 moves I1 and I2 alike, 2 I4, and the copies of MB0 cancel at b, leaving
+I4). The noise gains are worked the same way. The bound takes the heaviest term of the size named
+``loop``, gives it an equal share of the budget among all random terms, and returns the pole per uA
+of a device of that area.
 
 The comparison squarer
 ----------------------
@@ -113,7 +119,8 @@ transistor. Node a is fed u + IC, node b u + IC + 4 IB, and d3 sinks 4 IB. The l
 MN, MP and MF into c holds M3 at 4 IB, so M2 carries u + IC and MO copies I4 to the output. A
 5.4 pF MIM capacitor on d3 keeps the loop stable (71 degrees of phase margin at tt and zero input,
 46 degrees at sf_hot and u = -400 nA). ``gauge_quad/candidates/squarer_a.toml`` describes it, with
-MN (0.5/0.13 um) taken at its W/L with L = 0.5 um, and each sink stack by its whole gate area.
+each sink stack taken by its whole gate area. The loop settles at gm(MN) gm(M3)/(gms(M4) CC), less
+the share gms(M2)/(gms(M2) + gms(M3)) of the change at b that M2 takes up.
 
 ``tests/test_sizing_compare.py`` compares each estimate with a simulation of the schematic at tt,
 through the runners of ``tests/squarer_runs.py``. The figures below come from those runs on the
@@ -123,39 +130,49 @@ commit that added the module.
    :header-rows: 1
    :widths: 34 18 18 18
 
-   * - Figure at tt
+   * - Figure
      - Estimate
      - Simulation
      - Test bound
-   * - supply at u = +400 nA, and at 0 (uA)
+   * - supply at u = +400 nA, and at 0 (uA), tt
      - 8.794, 5.297
      - 8.732, 5.277 (dc sweep)
      - 3 %
-   * - offset sigma (nA)
-     - 5.886
-     - 6.878 (40 seeds)
+   * - offset sigma (nA), tt
+     - 5.77
+     - 6.88 (40 seeds)
      - 0.67 to 1.5
-   * - two-path gain, f-3dB (kHz), peaking (dB)
-     - 0.500, 206, 0.26
+   * - offset \|mean\| + 3 sigma (nA), tt, ss_cold, ff_hot
+     - 24.1, 32.4, 19.4
+     - 31.3, 46.3, 35.5 (40 seeds each)
+     - 0.67 to 1.5; ff_hot is a listed miss
+   * - two-path gain, f-3dB (kHz), peaking (dB), tt
+     - 0.500, 170, 0.25
      - 0.490, 175, 0.07 (ac)
      - 10 %, 0.67 to 1.5, 1 dB
-   * - noise at 10 kHz and zero input (pA/rtHz)
+   * - noise at 10 kHz and zero input (pA/rtHz), tt
      - 1.960
      - 1.875 (``.noise``)
      - 0.67 to 1.5
-   * - margin of the feeds of b at ss_cold and u = +400 nA (mV)
-     - 30
-     - 21 (operating point)
-     - 20 mV, and nodes a, b, c within 10 mV
+   * - margin of the feeds of b, and d3 (mV, V), ss_cold and u = +400 nA
+     - 30, 0.510
+     - 21, 0.573 (operating point)
+     - 20 mV; nodes a, b, c within 10 mV, d3 up to 70 mV low
 
-The offset means differ: the estimate's drain terms give -5.4 nA, while the 40 seeds average
--10.7 nA, because the estimate leaves out the quad's own law error. The device shares of the noise
-agree one by one within a few percent (MB2 0.82 against 0.81 pA/rtHz, MC0 0.81 against 0.80).
+The device shares of the noise agree one by one within a few percent (MB2 0.82 against
+0.81 pA/rtHz, MC0 0.81 against 0.80). The offset means are the weak part. The estimate's mean terms
+(the drain voltages of the copies and of the loop devices) give -6.8 nA at tt where 40 seeds average
+-10.7 nA. At ff_hot the sink MS1 keeps 24 mV above its knee at zero input, and its copy error there
+(-14.9 nA in a run with only the sink mismatched) is far beyond the cascode term of the estimate
+(-0.5 nA). The offset figure at ff_hot therefore reads 0.55 of the run's, and
+``test_offset_figure_against_forty_seeds[ff_hot]`` stays in as a listed miss. Copies near the edge
+of saturation (MB1 and MC2 at ss_cold) read their gds at 0.6 V as well, which makes their terms
+small by about two.
 
-The stack entry of the sink under d3 is pessimistic. MN at L = 0.5 um sits about 0.2 V lower than
-the drawn 0.13 um device, so at ff_hot and u = -400 nA the estimate gives -264 mV where the operating
-point gives -81 mV. Both say that the sink leaves saturation there, and the squarer study must
-answer for it.
+The table holds 10 um fingers, so MN (0.5/0.13 um) reads 50 mV to 65 mV low in vgs, and with it d3.
+The stack entries on d3 carry that error: at ff_hot and u = -400 nA the estimate gives -116 mV under
+the sink where the operating point gives -81 mV by the model's saturation voltage. Both say that the
+sink leaves saturation there, and the squarer study must answer for it.
 
 The class-A baseline
 --------------------
@@ -163,7 +180,7 @@ The class-A baseline
 ``gauge_quad/candidates/class_a.toml`` is the baseline of the architecture: three of the squarers
 above, input splitters that feed u + IC, IC drawn as 17:6 of IB, the 2:1 pedestal mirror, and the
 outputs of squarers 1 and 2 taken off the output node through NMOS copies.
-``python -m gauge_quad.sizing class_a`` on the commit that added the module gives:
+``python -m gauge_quad.sizing class_a`` on the commit that took in the fresh review below gives:
 
 .. list-table::
    :header-rows: 1
@@ -179,34 +196,99 @@ outputs of squarers 1 and 2 taken off the output node through NMOS copies.
      - tt, Ix = Iy = +200 nA, at ``ib`` = 240 nA. Every squarer draws u + IC, 4 IB and I4 three
        times each through its mirrors.
    * - output_offset
-     - 56.0 nA
+     - 58.0 nA
      - 6.4 nA (8 nA less 20 %)
-     - ss_cold. 41 random terms of 0.4 uA to 1 uA weight, sigma 16.3 nA, and +7.1 nA of drain
+     - ss_cold. 53 random terms of 0.4 uA to 1 uA weight, sigma 16.1 nA, and +9.7 nA of drain
        terms. The sinks of 4 IB and the splitter copies weigh most.
    * - stack
-     - -263 mV
+     - -116 mV
      - 0
-     - the sink under d3 at ff_hot and u = -400 nA (pessimistic, see above). The feeds of b keep
-       30 mV at ss_cold.
+     - the sink under d3 at ff_hot and u = -400 nA, which the comparison squarer also shows. The
+       feeds of b keep 30 mV at ss_cold.
    * - bandwidth
-     - 0.131 MHz
+     - 0.122 MHz
      - 1 MHz
-     - ff_hot, Ix with Iy = -200 nA. The refc mirrors (3 x 2400 um^2 of gate at u + IC) and the
-       compensated loop set poles near 0.1 MHz to 0.5 MHz.
+     - ff_hot, Iy with Ix = -200 nA. The refc mirrors (3 x 2400 um^2 of gate at u + IC) and the
+       compensated loop set poles near 0.1 MHz to 0.2 MHz.
    * - peaking
-     - 0.40 dB
+     - 0.67 dB
      - 2 dB
-     - the slow poles keep the two paths alike (pole ratio 1.21 to 1.39).
+     - the slow poles keep the two paths alike.
    * - output_noise
      - 6.2 pA/rtHz
      - 1 pA/rtHz (stretch)
      - sf_hot at full input. The 4 IB sinks and feeds and the refc diodes lead.
    * - bound
-     - 0.20 MHz per uA
+     - 0.15 MHz per uA
      - none
-     - a loop device given an equal share of 41 random terms needs 11650 um^2. The plan's
-       0.77 MHz per uA assumed 16 terms; the squarer alone (10 random terms) gives 0.82 MHz per uA.
+     - a loop device given an equal share of 53 random terms needs 15060 um^2. The squarer alone
+       (14 terms) gives 0.59 MHz per uA.
 
 The straightforward form misses supply by a factor of about ten, offset by about nine and bandwidth
 by about eight, which is what the review of the plan foresaw for the supply and the bound. The
 squarer study works from these figures.
+
+The plan's 0.77 MHz per uA for 16 terms is not the same sum. The formula of ``bound`` with the
+plan's inputs (PMOS, 400 nA of weight, 16 terms) gives 1.03, 0.80 and 1.20 MHz per uA at tt,
+ss_cold and ff_hot with the whole 8 nA, and 0.66, 0.51 and 0.77 MHz per uA with a fifth kept back,
+which is the budget that ``sizing`` uses. These numbers come from the fresh review below.
+
+Fresh review
+------------
+
+The change went to a fresh review, given the issue's requirements and the change only. It ran both
+candidates, the change's tests and its own ngspice cases on the squarer's netlist. Its scripts are
+scratch work and are not kept. What it found, and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 50 8 18
+
+   * - Finding
+     - Case
+     - Severity
+     - State
+   * - Offset mean two to five times small
+     - 40 seeds a corner gave means of -10.7, -21.5 and -17.9 nA against -5.4, -8.5 and -3.6 nA.
+       The quad's own drain voltages (-3 nA to -4 nA) had no term, the sink's drain term used a
+       wrong gate voltage, and gds is read at 0.6 V.
+     - high
+     - partly closed. A term for the loop devices' drain voltages is added and the sink's gate
+       voltage mended. The figure now holds within 0.67 at tt and ss_cold. At ff_hot it reads
+       0.55, a listed miss with a test.
+   * - d3 about 0.2 V low
+     - MN (0.5/0.13 um) was taken as 1.92/0.5 um, so M3's margin read 293 mV where the run had
+       36 mV at sf_hot and u = +400 nA.
+     - high
+     - partly closed. The table now holds NMOS at L = 0.13 um and MN is taken as drawn. d3 still
+       reads 50 mV to 65 mV low from the narrow finger, and the stack test checks d3.
+   * - Loop pole two to eight times fast
+     - The pole left out that M2 takes up at b what M3 gives.
+     - medium
+     - closed. The factor gms(M2)/(gms(M2) + gms(M3)) is in both candidates.
+   * - Shared diodes counted as pairs
+     - MC0 weighs 787 nA and MB0 399 nA in runs that move one gate, against 566 nA and 1119 nA
+       from the pairs.
+     - low
+     - closed. One term a device, with the weights that the runs gave within 3 %.
+   * - Supply bias left out
+     - Without ``[supply_bias]`` the supply was judged at 200 nA, and with ``ib`` alone IC stayed
+       at 566 nA.
+     - low
+     - closed. ``[supply_bias]`` is required and the later bias entries are worked out again.
+   * - A bias name hides a name of the sizing
+     - ``vdd = 1.2`` in ``[bias]`` held 1.2 V at every corner.
+     - low
+     - closed. Such names are refused.
+   * - Power tower
+     - ``9**9**9`` ran for more than 20 s.
+     - low
+     - closed. A power must be a number up to 4.
+   * - Tied cases
+     - The worst two-path case followed the order of the list when two cases tied.
+     - low
+     - closed. Ties go by corner, name, case and input.
+   * - The bound against the plan's 0.77 MHz per uA
+     - See above.
+     - low
+     - written down above.

@@ -14,7 +14,9 @@ from . import kit
 from .devices import COLUMNS, ROOT, TABLE, TableError, corners
 
 DEVICES = ("pmos", "nmos")
-LENGTHS = (0.5, 1, 2, 5, 10)  # um
+# The NMOS also holds the shortest length, at which a short device's high threshold is used to lift
+# a node (MN of the comparison squarer). The PMOS noise has no white plateau there at 10 uA a square.
+LENGTHS = {"pmos": (0.5, 1, 2, 5, 10), "nmos": (0.13, 0.5, 1, 2, 5, 10)}  # um
 WIDTH = 10  # um, one finger
 DENSITIES = (0.1e-9, 0.3e-9, 1e-9, 3e-9, 10e-9, 30e-9, 100e-9, 300e-9, 1e-6, 3e-6, 10e-6)  # A per square
 THRESHOLD_DENSITY = 100e-9  # A per square, the constant-current threshold
@@ -210,7 +212,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     start = time.monotonic()
-    jobs = [(device, corner["name"], length) for device in DEVICES for corner in corners() for length in LENGTHS]
+    jobs = [(device, corner["name"], length) for device in DEVICES for corner in corners() for length in LENGTHS[device]]
     try:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             groups = list(pool.map(lambda job: characterise(*job, arguments.work), jobs))

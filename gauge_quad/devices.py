@@ -182,9 +182,9 @@ def load(path=None):
                              for length in lengths] for quantity in QUANTITIES}
         grids[device, corner] = (lengths, densities, values)
 
-    every_length = sorted({key[2] for key in points})
     every_corner = sorted({key[1] for key in points})
     for device in sorted({key[0] for key in points}):
+        every_length = sorted({key[2] for key in points if key[0] == device})
         for corner in every_corner:
             if (device, corner) not in grids:
                 raise TableError(f"{path} has a hole in its grid: no rows for {device} at {corner}")

@@ -18,6 +18,7 @@ CHARGE = 1.602176634e-19
 
 FULL_INPUT = 200e-9  # A, the inputs' full scale
 INPUT_STEP = 20e-9  # A, the dc bench's step
+LOOP = "loop"  # the size of the loop devices in every candidate
 KEPT_BACK = 0.2  # share of the offset budget kept back for the error of a 40-sample estimate
 SWEEP = (1e3, 1e9, 40)  # Hz, from, to, points a decade
 
@@ -30,6 +31,7 @@ class SizingError(ValueError):
 # Candidates give currents, voltages and weights as arithmetic on names and on a few functions of
 # the device table. Anything else, such as attributes, subscripts or strings, is refused.
 
+MAX_POWER = 4
 _ALLOWED = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Constant, ast.Name, ast.Load, ast.Call, ast.Add, ast.Sub,
             ast.Mult, ast.Div, ast.Pow, ast.USub, ast.UAdd)
 
@@ -55,6 +57,9 @@ class Expression:
                 raise SizingError(f"{where}: {text!r} calls something other than a named function")
             if isinstance(node, ast.Constant) and (isinstance(node.value, bool) or not isinstance(node.value, (int, float))):
                 raise SizingError(f"{where}: {text!r} holds a constant that is not a number")
+            if isinstance(node, ast.BinOp) and isinstance(node.op, ast.Pow) and not (
+                    isinstance(node.right, ast.Constant) and abs(node.right.value) <= MAX_POWER):
+                raise SizingError(f"{where}: {text!r} raises to a power other than a number up to {MAX_POWER}")
         return cls(str(text), compile(tree, where, "eval"), where)
 
     def __call__(self, scope):
@@ -159,7 +164,7 @@ def load(path):
     unknown = set(raw) - known
     if unknown:
         raise SizingError(f"{path}: unknown key {', '.join(sorted(unknown))}")
-    for needed in ("name", "bias", "inputs", "sizes", "branch"):
+    for needed in ("name", "bias", "supply_bias", "inputs", "sizes", "branch"):
         if needed not in raw:
             raise SizingError(f"{path}: no [{needed}]")
 
@@ -190,6 +195,15 @@ def load(path):
         for field in ("size", "reference"):
             if field in term.fields and term.fields[field] not in sizes:
                 raise SizingError(f"offset {term.name!r}: {term.fields[field]!r} is not a size of the candidate")
+    taken = {"ix", "iy", "vdd", "ut", "temp", "pi", "u", "sqrt", "log", "exp", "abs", "min", "max", "well",
+             "vgs", "vsg", "vth", "gm", "gms", "gm_id", "n", "cgg", "gds", "vdsat"} | set(sizes)
+    for section in ("bias", "supply_bias", "inputs", "squarer"):
+        clash = sorted(set(raw.get(section, {})) & taken)
+        if clash:
+            raise SizingError(f"{path}: [{section}] names {', '.join(clash)}, which the sizing or a size already uses")
+    unknown = sorted(set(raw.get("supply_bias", {})) - set(raw["bias"]))
+    if unknown:
+        raise SizingError(f"{path}: [supply_bias] names {', '.join(unknown)}, which [bias] does not hold")
     candidate = Candidate(
         raw["name"], path, _ordered(raw["bias"], "bias"), _ordered(raw.get("supply_bias", {}), "supply_bias"),
         _ordered(raw["inputs"], "inputs"), _ordered(raw.get("squarer", {}), "squarer"), sizes, branches,
@@ -236,11 +250,10 @@ class Point:
         scope = {"ix": ix, "iy": iy, "vdd": corner.vdd, "ut": corner.ut, "temp": corner.temp, "pi": math.pi}
         scope.update(self._functions())
         scope.update(candidate.sizes)
+        # At the supply bias each name of [supply_bias] takes the place of its [bias] entry, and
+        # every later bias entry is worked out again from it.
         for name, expression in candidate.bias.items():
-            scope[name] = expression(scope)
-        if supply:
-            for name, expression in candidate.supply_bias.items():
-                scope[name] = expression(scope)
+            scope[name] = (candidate.supply_bias[name] if supply and name in candidate.supply_bias else expression)(scope)
         for name, expression in candidate.inputs.items():
             scope[name] = expression(scope)
         self.scope = scope
@@ -549,15 +562,16 @@ class Bound:
 
 
 def bound(candidate, table, corner, budget=None):
-    """Pole per uA of the heaviest loop device, its area set by an equal share of the offset budget.
+    """Pole per uA of the heaviest loop device (of the size named LOOP), its area set by an equal
+    share of the offset budget.
 
     The share is the budget at 3 sigma, less what is kept back, split evenly over every random term.
     The threshold part alone is counted, which in weak inversion outweighs the current factor."""
     found = offset(candidate, table, corner)
     random = [term for term in found.terms if term.sigma > 0]
-    loop = [term for term in random if term.kind == "device"]
+    loop = [term for term in random if term.kind == "device" and term.size == LOOP]
     if not loop:
-        raise SizingError(f"{candidate.name}: no offset term of kind device, so no loop device to size")
+        raise SizingError(f"{candidate.name}: no offset term of kind device on the size {LOOP!r}, so no loop device to size")
     budget = budget if budget is not None else _offset_limit() * (1 - KEPT_BACK)
     number = sum(term.count for term in random)
     share = budget / 3 / math.sqrt(number)
@@ -586,7 +600,7 @@ def worst(items, key):
     items = list(items)
     if not items:
         raise SizingError("nothing to pick a worst from")
-    return max(items, key=lambda item: (key(item), str(getattr(item, "corner", "")), str(getattr(item, "name", ""))))
+    return max(items, key=lambda item: (key(item), *(str(getattr(item, field, "")) for field in ("corner", "name", "case", "at", "ib"))))
 
 
 @dataclasses.dataclass

@@ -44,7 +44,7 @@ def test_table_holds_every_point(table):
     for device in characterise.DEVICES:
         for corner in devices.corners():
             lengths, densities, values = table.grids[device, corner["name"]]
-            assert lengths == list(characterise.LENGTHS)
+            assert lengths == list(characterise.LENGTHS[device])
             assert densities == pytest.approx(characterise.DENSITIES, rel=1e-6)
             for quantity in devices.QUANTITIES:
                 assert all(math.isfinite(value) for line in values[quantity] for value in line)

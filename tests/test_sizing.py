@@ -301,3 +301,28 @@ def test_command_refuses_a_missing_candidate(tmp_path):
     result = subprocess.run([sys.executable, "-m", "gauge_quad.sizing", str(tmp_path / "none.toml")], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 2 and "no candidate file" in result.stderr
+
+
+@pytest.mark.parametrize("replace, message", [
+    (("[supply_bias]\nib = 240e-9\nic = \"2 * sqrt(2) * ib\"\n", ""), r"no \[supply_bias\]"),
+    (("[supply_bias]\n", "[supply_bias]\nib_test = 1e-9\n"), "which \\[bias\\] does not hold"),
+    (("g = 0.25", "vdd = 1.2"), "vdd, which the sizing"),
+    (("g = 0.25", "loop = 1"), "loop, which the sizing or a size"),
+    (('ic = "2 * sqrt(2) * ib"\ng', 'ic = "2 * sqrt(2) * ib * 9**9**9"\ng'), "power"),
+])
+def test_refused_names_and_powers(tmp_path, replace, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.load(variant(tmp_path, [replace]))
+
+
+def test_supply_bias_works_the_later_bias_out_again(tmp_path):
+    path = variant(tmp_path, [('[supply_bias]\nib = 240e-9\nic = "2 * sqrt(2) * ib"\n', '[supply_bias]\nib = 240e-9\n')])
+    found = sizing.supply(sizing.load(path), FakeTable(), tt(), budgeted=True)
+    assert found.worst == pytest.approx(3 * 2 * math.sqrt(2) * 240e-9 + 4 * 200e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tied_responses_pick_one_case_in_both_orders(order):
+    found = sizing.response(sizing.load(SMALL), FakeTable(), tt(), "ix, iy = -200 nA")
+    twin = dataclasses.replace(found, case="iy, ix = -200 nA")
+    assert sizing.worst([found, twin][::order], lambda item: -item.bandwidth).case == "iy, ix = -200 nA"

@@ -40,6 +40,21 @@ def test_offset_against_forty_seeds(estimate, tmp_path):
     assert within(found.sigma, statistics.stdev(samples)), (found.sigma, statistics.stdev(samples))
 
 
+@pytest.mark.parametrize("corner", [
+    "tt", "ss_cold",
+    pytest.param("ff_hot", marks=pytest.mark.xfail(strict=True, reason=(
+        "the sink MS1 keeps 24 mV above its knee at ff_hot, where its copy error (-14.9 nA) is far "
+        "beyond the cascode term that the estimate holds (-0.5 nA), so the figure reads 0.55 of the run's"))),
+])
+def test_offset_figure_against_forty_seeds(estimate, tmp_path, corner):
+    # The row judges |mean| + 3 sigma, so the mean terms must hold as well as the sigma.
+    candidate, table, tt = estimate
+    samples = squarer_runs.offset(range(1, 41), corner, tmp_path)
+    simulated = abs(statistics.mean(samples) - squarer_runs.law(0.0)) + 3 * statistics.stdev(samples)
+    found = sizing.offset(candidate, table, sizing.corners()[corner])
+    assert within(found.figure, simulated), (found.figure, simulated)
+
+
 def test_two_path_response_against_ac(estimate, tmp_path):
     candidate, table, tt = estimate
     simulated = squarer_runs.two_path_ac("tt", tmp_path)
@@ -67,6 +82,9 @@ def test_stack_against_the_operating_point(estimate, tmp_path):
     scope = point.squarer(3)
     for node in ("a", "b", "c"):
         assert abs(scope[node] - simulated["nodes"][node]) < 0.01, node
+    # MN's narrow finger carries less current a width than the table's 10 um fingers, so d3 reads
+    # low, by 63 mV here.
+    assert -0.07 < scope["d3"] - simulated["nodes"]["d3"] < 0, (scope["d3"], simulated["nodes"]["d3"])
     margin = next(item for item in sizing.stacks(candidate, table, [ss_cold], [(200e-9, 200e-9)])
                   if item.name.startswith("MC2 and MB1 into b"))
     assert abs(margin.margin - simulated["headroom"]["mb1"]) < 0.02, (margin.margin, simulated["headroom"]["mb1"])
