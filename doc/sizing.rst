@@ -104,7 +104,7 @@ branches or devices. At the supply bias each name of ``[supply_bias]`` replaces 
 entry and the later entries are worked out again, so ``ib = 240e-9`` alone also moves IC. A name
 that the sizing uses itself, such as ``vdd``, is refused in a candidate.
 
-The offset lists one random term a device. The weights are worked by hand from I4 = I1*I2/I3 at
+The offset lists one random term a device. The weights are derived from I4 = I1*I2/I3 at
 zero input, with I2 = (IC + 4 IB) - I3 taken from node b. A diode shared by copies weighs what its
 copies weigh together (MC0 moves I1 and I2 alike, 2 I4, and the copies of MB0 cancel at b, leaving
 I4). The noise gains are worked the same way. The bound takes the heaviest term of the size named

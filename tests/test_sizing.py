@@ -22,7 +22,7 @@ SIGMA_BETA = 0.01  # of the fake kit at 1 um^2
 
 # A FAKE DEVICE TABLE
 # Weak-inversion laws with round numbers, so that every figure of the small candidate can be worked
-# out by hand in the tests.
+# out in closed form in the tests.
 
 @dataclasses.dataclass
 class FakePoint:

@@ -1,5 +1,5 @@
 # A small candidate for the tests of gauge_quad.sizing: three squarers that each draw one branch
-# u + IC, so that every figure can be worked by hand.
+# u + IC, so that every figure has a closed form.
 name = "small"
 
 [bias]
