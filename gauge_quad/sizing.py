@@ -112,6 +112,7 @@ class Candidate:
     offsets: list
     poles: list
     noises: list
+    trim: dict = None  # kind ('gate' or 'current'), bits, step, squarers
 
 
 def _ordered(table, where):
@@ -160,7 +161,7 @@ def load(path):
         raw = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
-    known = {"name", "bias", "supply_bias", "inputs", "squarer", "sizes", "branch", "stack", "offset", "pole", "noise"}
+    known = {"name", "bias", "supply_bias", "inputs", "squarer", "sizes", "branch", "stack", "offset", "pole", "noise", "trim"}
     unknown = set(raw) - known
     if unknown:
         raise SizingError(f"{path}: unknown key {', '.join(sorted(unknown))}")
@@ -211,6 +212,13 @@ def load(path):
         _entries(raw, "noise", ("size", "current", "gain")))
     if "ib" not in candidate.bias:
         raise SizingError(f"{path}: [bias] has no ib")
+    if "trim" in raw:
+        trim = raw["trim"]
+        if set(trim) != {"kind", "bits", "step", "squarers"} or trim["kind"] not in ("gate", "current"):
+            raise SizingError(f"{path}: [trim] needs kind ('gate' or 'current'), bits, step and squarers, and nothing else")
+        if not isinstance(trim["bits"], int) or isinstance(trim["bits"], bool) or not 1 <= trim["bits"] <= 12:
+            raise SizingError(f"{path}: [trim] bits must be a whole number from 1 to 12")
+        candidate.trim = dict(trim, step=Expression.parse(trim["step"], "trim.step"))
     return candidate
 
 
@@ -386,6 +394,8 @@ class Term:
     size: str = ""
     current: float = 0.0  # A through the device
     count: int = 1  # independent terms alike, each of this sigma; a mean is already the sum of them
+    squarer: int = 0  # the squarer the term belongs to, 0 for one outside the squarers
+    threshold: float = 0.0  # A at one sigma from threshold mismatch alone; the rest is current factor
 
 
 @dataclasses.dataclass
@@ -401,12 +411,12 @@ class Offset:
 
 
 def _relative_sigma(point, size, current):
-    """One sigma of a device's current error from its threshold and current-factor mismatch."""
+    """One sigma of a device's current error, (threshold part, current-factor part)."""
     device = point._device(size, current, "mismatch")
     mismatch = devices.mismatch(size.device)
     vth = mismatch.sigma_vth(size.total_width, size.length, size.fingers)
     beta = mismatch.sigma_beta(size.total_width, size.length, size.fingers)
-    return math.hypot(device.gm_id * vth, beta)
+    return device.gm_id * vth, beta
 
 
 def offset(candidate, table, corner):
@@ -415,7 +425,7 @@ def offset(candidate, table, corner):
     terms = []
     for entry in candidate.offsets:
         fields, kind = entry.fields, entry.fields["kind"]
-        for label, scope in point.each(entry):
+        for (label, scope), number in zip(point.each(entry), entry.squarers or (0,)):
             if kind == "mean":
                 terms.append(Term(label, kind, 1.0, 0.0, entry.count * fields["value"](scope), count=entry.count))
                 continue
@@ -426,12 +436,14 @@ def offset(candidate, table, corner):
                 terms.append(Term(label, kind, weight, 0.0, entry.count * weight * device.gds / current * fields["dv"](scope),
                                   size.name, current, entry.count))
                 continue
-            relative = _relative_sigma(point, size, current)
+            threshold, beta = _relative_sigma(point, size, current)
             if kind == "pair":
                 reference = candidate.sizes[fields["reference"]]
                 reference_current = fields["reference_current"](scope) if "reference_current" in fields else current
-                relative = math.hypot(relative, _relative_sigma(point, reference, reference_current))
-            terms.append(Term(label, kind, weight, abs(weight) * relative, 0.0, size.name, current, entry.count))
+                other_threshold, other_beta = _relative_sigma(point, reference, reference_current)
+                threshold, beta = math.hypot(threshold, other_threshold), math.hypot(beta, other_beta)
+            terms.append(Term(label, kind, weight, abs(weight) * math.hypot(threshold, beta), 0.0, size.name, current,
+                              entry.count, number, abs(weight) * threshold))
     if not terms:
         raise SizingError(f"{candidate.name}: the candidate lists no offset term")
     return Offset(corner.name, terms, sum(term.mean for term in terms),
@@ -586,6 +598,111 @@ def bound(candidate, table, corner, budget=None):
     return Bound(corner.name, number, heaviest.weight, area, pole)
 
 
+# TRIMS
+# A gate-offset trim adds a voltage in the gate lead of a loop device, so its correction goes as
+# 1/(n UT) with temperature, as the threshold part of the error does. A current trim adds a fixed
+# share of current, which holds the current-factor part instead. Either is found at 27 C and held.
+
+TRIM_TEMPERATURE = 27.0  # C
+
+
+@dataclasses.dataclass
+class Trim:
+    squarer: int
+    threshold: float  # one sigma of the squarer's gain error from threshold mismatch, at 27 C
+    beta: float  # one sigma from current-factor mismatch
+    step: float  # relative gain a code step, at 27 C
+    span: float  # sigmas that the codes reach on either side
+    residual: float  # one sigma of the gain error at the corner, with the codes held
+
+
+def _squarer_errors(candidate, table, corner):
+    """Per squarer, one sigma of its gain error in its threshold and current-factor parts."""
+    found = offset(candidate, table, corner)
+    point = Point(candidate, table, corner)
+    errors = {}
+    for term in found.terms:
+        if term.squarer and term.sigma:
+            pedestal = point.squarer(term.squarer)["i4"]
+            threshold, beta = errors.get(term.squarer, (0.0, 0.0))
+            errors[term.squarer] = (math.hypot(threshold, math.sqrt(term.count) * term.threshold / pedestal),
+                                    math.hypot(beta, math.sqrt(term.count) * math.sqrt(term.sigma ** 2 - term.threshold ** 2) / pedestal))
+    return errors
+
+
+def trims(candidate, table, corner):
+    """The trim of each squarer: its span in sigmas and the gain error left at the corner."""
+    if not candidate.trim:
+        raise SizingError(f"{candidate.name}: the candidate has no [trim]")
+    every = corners()
+    if "tt" not in every:
+        raise SizingError("the limits file has no tt corner to trim at")
+    trimmed = dataclasses.replace(every["tt"], temp=TRIM_TEMPERATURE)
+    base = _squarer_errors(candidate, table, trimmed)
+    scope = Point(candidate, table, trimmed).scope
+    step = candidate.trim["step"](scope)
+    ratio = (TRIM_TEMPERATURE + 273.15) / (corner.temp + 273.15)
+    found = []
+    for number in candidate.trim["squarers"]:
+        if number not in base:
+            raise SizingError(f"{candidate.name}: squarer {number} has no random offset term to trim")
+        threshold, beta = base[number]
+        n = Point(candidate, table, trimmed)._device(candidate.sizes[LOOP], Point(candidate, table, trimmed).squarer(number)["i1"], "trim").n
+        relative = step / (n * trimmed.ut) if candidate.trim["kind"] == "gate" else step
+        codes = 2 ** (candidate.trim["bits"] - 1) - 0.5
+        drift = beta * (1 - ratio) if candidate.trim["kind"] == "gate" else threshold * (ratio - 1)
+        residual = math.hypot(drift, relative / math.sqrt(12))
+        found.append(Trim(number, threshold, beta, relative, codes * relative / math.hypot(threshold, beta), residual))
+    return found
+
+
+def nonlinearity(candidate, table, corner, samples=300, seed=1, trimmed=True):
+    """Nonlinearity over mismatch, |mean| + 3 sigma of the samples, in % of the peak-to-peak product.
+
+    Each sample draws the threshold and current-factor parts of every squarer's gain error, trims
+    them at 27 C to whole codes within range (when trimmed), and holds the codes at the corner. The
+    output error over the dc grid is then the sum of each squarer's gain error times its I4."""
+    import random
+
+    draw = random.Random(seed)
+    base = _squarer_errors(candidate, table, dataclasses.replace(corners()["tt"], temp=TRIM_TEMPERATURE))
+    ratio = (TRIM_TEMPERATURE + 273.15) / (corner.temp + 273.15)
+    trim = {item.squarer: item for item in trims(candidate, table, corner)} if trimmed else {}
+    codes = 2 ** (candidate.trim["bits"] - 1) if candidate.trim else 0
+    gate = bool(candidate.trim) and candidate.trim["kind"] == "gate"
+    points = [Point(candidate, table, corner, ix, iy) for ix, iy in grid()]
+    products = [point.ix * point.iy / (2 * point.scope["ib"]) for point in points]
+    span = max(products) - min(products)
+    outputs = [{number: point.squarer(number)["i4"] for number in base} for point in points]
+    signs = {number: points[0].squarer(number).get("sign", 1 if number == 3 else -1) for number in base}
+    figures = []
+    for _ in range(samples):
+        errors = {}
+        for number, (threshold, beta) in base.items():
+            part_threshold, part_beta = draw.gauss(0, threshold), draw.gauss(0, beta)
+            error = part_threshold * ratio + part_beta
+            if number in trim:
+                code = max(-codes, min(codes - 1, round(-(part_threshold + part_beta) / trim[number].step)))
+                error += code * trim[number].step * (ratio if gate else 1)
+            errors[number] = error
+        worst_error = max(abs(sum(signs[number] * errors[number] * output[number] for number in errors)) for output in outputs)
+        figures.append(100 * worst_error / span)
+    mean = sum(figures) / len(figures)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in figures) / (len(figures) - 1))
+    return abs(mean) + 3 * sigma
+
+
+def ic_margin(candidate, table, ib=160e-9):
+    """IC at a low reference current, against the 1.1 times 2 * ib peak input of squarer 3."""
+    point = Point(candidate, table, corners()["tt"])
+    scope = dict(point.scope)
+    for name, expression in candidate.bias.items():
+        scope[name] = ib if name == "ib" else expression(scope)
+    if "ic" not in scope:
+        raise SizingError(f"{candidate.name}: [bias] has no ic")
+    return scope["ic"], 1.1 * 2 * FULL_INPUT
+
+
 # REPORT
 
 def _offset_limit():
@@ -708,6 +825,26 @@ def figures(candidate, table=None, corner_names=None):
     lines = [f"{name:40s} {math.sqrt(value) * 1e12:8.3f} pA/rtHz" for name, value in sorted(loudest.sources.items(), key=lambda item: -item[1])]
     found.append(Figure("output_noise", loudest.density * 1e12, "pA/rtHz", f"max {high} (stretch)",
                         judge(loudest.density * 1e12, low, high), f"{loudest.corner}, {_point(loudest.at)}", lines))
+
+    # NONLINEARITY OVER MISMATCH AND THE TRIMS
+    if candidate.trim:
+        low, high = bounds("nonlinearity")
+        spread = {name: (nonlinearity(candidate, table, every[name]), nonlinearity(candidate, table, every[name], trimmed=False))
+                  for name in every if name in rows["output_offset"].get("corners", every)}
+        name = max(spread, key=lambda key: (spread[key][0], key))
+        lines = [f"{key:8s} {trimmed:6.2f} % trimmed, {untrimmed:6.2f} % untrimmed" for key, (trimmed, untrimmed) in spread.items()]
+        for key in spread:
+            for item in trims(candidate, table, every[key]):
+                lines.append(f"{key:8s} squarer {item.squarer}: gain error {math.hypot(item.threshold, item.beta) * 100:.3f} % "
+                             f"({item.threshold * 100:.3f} % threshold), step {item.step * 100:.3f} %, span "
+                             f"{item.span:.1f} sigma, left {item.residual * 100:.3f} %")
+        found.append(Figure("nonlinearity_mc", spread[name][0], "%", f"max {high} (own row)", judge(spread[name][0], low, high),
+                            f"{name}, mean + 3 sigma of 300 drawn samples", lines))
+
+    # IC MARGIN
+    ic, needed = ic_margin(candidate, table)
+    found.append(Figure("ic_at_160na", ic * 1e9, "nA", f"min {needed * 1e9:.0f}", ic >= needed, "ib = 160 nA",
+                        ["IC must carry squarer 3's peak input of 400 nA with a tenth to spare"]))
 
     # BOUND
     poles = [bound(candidate, table, corner) for name, corner in every.items() if name in rows["output_offset"].get("corners", every)]

@@ -294,7 +294,8 @@ def test_report_names_every_row():
     out = io.StringIO()
     sizing.report(sizing.load(SMALL), FakeTable(), out)
     rows = [line.split()[0] for line in out.getvalue().splitlines()[1:] if not line.startswith(" ")]
-    assert rows == ["supply_current", "output_offset", "stack", "bandwidth", "peaking", "output_noise", "bound"]
+    assert rows == ["supply_current", "output_offset", "stack", "bandwidth", "peaking", "output_noise", "nonlinearity_mc",
+                    "ic_at_160na", "bound"]
 
 
 def test_command_refuses_a_missing_candidate(tmp_path):
@@ -326,3 +327,57 @@ def test_tied_responses_pick_one_case_in_both_orders(order):
     found = sizing.response(sizing.load(SMALL), FakeTable(), tt(), "ix, iy = -200 nA")
     twin = dataclasses.replace(found, case="iy, ix = -200 nA")
     assert sizing.worst([found, twin][::order], lambda item: -item.bandwidth).case == "iy, ix = -200 nA"
+
+
+# TRIMS
+
+def corner_at(temp):
+    return dataclasses.replace(tt(), name=f"at {temp}", temp=temp)
+
+
+def test_gate_trim_by_hand():
+    candidate = sizing.load(SMALL)
+    at_27 = corner_at(27)
+    item, = sizing.trims(candidate, FakeTable(), at_27)
+    ut = at_27.ut
+    loop = SIGMA_VTH / math.sqrt(400) / (1.3 * ut), SIGMA_BETA / math.sqrt(400)
+    copy = math.sqrt(2) * SIGMA_VTH / math.sqrt(40) / (1.3 * ut), math.sqrt(2) * SIGMA_BETA / math.sqrt(40)
+    assert item.threshold == pytest.approx(math.hypot(loop[0], copy[0]))
+    assert item.beta == pytest.approx(math.hypot(loop[1], copy[1]))
+    step = 0.2e-3 / (1.3 * ut)
+    assert item.step == pytest.approx(step)
+    assert item.span == pytest.approx(15.5 * step / math.hypot(item.threshold, item.beta))
+    assert item.residual == pytest.approx(step / math.sqrt(12))
+    cold, = sizing.trims(candidate, FakeTable(), corner_at(-40))
+    ratio = 300.15 / 233.15
+    assert cold.residual == pytest.approx(math.hypot(item.beta * (1 - ratio), step / math.sqrt(12)))
+
+
+def test_current_trim_holds_the_current_factor_instead(tmp_path):
+    path = variant(tmp_path, [('kind = "gate"', 'kind = "current"'), ('step = "0.2e-3"', 'step = "0.005"')])
+    item, = sizing.trims(sizing.load(path), FakeTable(), corner_at(-40))
+    ratio = 300.15 / 233.15
+    assert item.residual == pytest.approx(math.hypot(item.threshold * (ratio - 1), 0.005 / math.sqrt(12)))
+
+
+def test_trim_cuts_the_nonlinearity_over_mismatch():
+    candidate = sizing.load(SMALL)
+    trimmed = sizing.nonlinearity(candidate, FakeTable(), tt(), samples=100)
+    untrimmed = sizing.nonlinearity(candidate, FakeTable(), tt(), samples=100, trimmed=False)
+    assert 0 < trimmed < untrimmed / 3
+
+
+def test_nonlinearity_of_one_gain_error_by_hand(tmp_path, monkeypatch):
+    # With squarer 3 alone in error by e, the output error is e * I4(3), greatest at Ix = Iy = +200 nA.
+    monkeypatch.setattr(sizing, "_squarer_errors", lambda candidate, table, corner: {3: (0.01, 0.0)})
+    path = variant(tmp_path, [('[trim]\nkind = "gate"\nbits = 5\nstep = "0.2e-3"\nsquarers = [3]\n', '')])
+    found = sizing.nonlinearity(sizing.load(path), FakeTable(), corner_at(27), samples=2000, trimmed=False)
+    ic, ib = 2 * math.sqrt(2) * 200e-9, 200e-9
+    worst = (400e-9 + ic) ** 2 / (4 * ib) / 200e-9 * 100  # % for a unit error
+    # |e| of a normal draw has mean 0.80 and sigma 0.60 times its sigma, so mean + 3 sigma is 2.6 sigma.
+    assert found == pytest.approx(2.6 * 0.01 * worst, rel=0.1)
+
+
+def test_ic_margin_at_160_na():
+    ic, needed = sizing.ic_margin(sizing.load(SMALL), FakeTable())
+    assert ic == pytest.approx(2 * math.sqrt(2) * 160e-9) and needed == pytest.approx(440e-9)

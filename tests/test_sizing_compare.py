@@ -94,7 +94,7 @@ def test_report_of_the_class_a_baseline():
     result = subprocess.run([sys.executable, "-m", "gauge_quad.sizing", "class_a"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     rows = [line.split()[0] for line in result.stdout.splitlines()[1:] if not line.startswith(" ")]
-    assert rows == ["supply_current", "output_offset", "stack", "bandwidth", "peaking", "output_noise", "bound"]
+    assert rows == ["supply_current", "output_offset", "stack", "bandwidth", "peaking", "output_noise", "ic_at_160na", "bound"]
 
     # The straightforward form misses supply, offset and bandwidth, as the review of the plan found.
     found = {figure.row: figure for figure in sizing.figures(sizing.load("class_a"))}

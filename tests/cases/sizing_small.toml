@@ -70,3 +70,9 @@ squarers = [3]
 size = "copy"
 current = "i1"
 gain = "1"
+
+[trim]
+kind = "gate"
+bits = 5
+step = "0.2e-3"
+squarers = [3]
