@@ -4,11 +4,13 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CELLS := mirror12 tlquad cascode12
-BENCHES := mirror mirror_mc quad quad_mc cascode cascode_mc
-CONFIGS := signoff/primitives.toml
+SCHEMATICS := squarer_a squarer_t multiplier  # netlists without a layout yet
+BENCHES := mirror mirror_mc quad quad_mc cascode cascode_mc dc dc_mc offset dc_ib
+CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 LIBRARY := $(wildcard gauge_quad/*.py)
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/squarer_a.spice $(BENCHES:%=build/netlist/tb/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/tb/%.spice)
+DRAWN := $(CELLS) $(SCHEMATICS)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 # xschem exits without a netlist when HOME has no .xschem, and when many start at once.
@@ -23,12 +25,13 @@ netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+# A netlist holds copies of the cells it instances, so every netlist follows every schematic.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(DRAWN:%=xschem/%.sym) $(DRAWN:%=xschem/%.sch) xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o ../$(@D) $*.sch
 	@test -s $@
 
-build/netlist/tb/%.spice: xschem/tb/%.sch $(CELLS:%=xschem/%.sym) $(CELLS:%=xschem/%.sch) xschem/xschemrc
+build/netlist/tb/%.spice: xschem/tb/%.sch $(DRAWN:%=xschem/%.sym) $(DRAWN:%=xschem/%.sch) xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o ../$(@D) tb/$*.sch
 	@test -s $@

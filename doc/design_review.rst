@@ -167,7 +167,10 @@ corner. DRC and LVS are clean in both runs.
      - The bench prints the greatest of -i(vdd), positive.
      - The dc bench at tt on the schematic against the ``sizing`` sum at Ix = Iy = +200 nA, and a
        short test with two unequal draws in both orders.
-     - open (the squarer study)
+     - Covered. The ``dc`` bench prints the greatest of -i(vdd), positive, and reads 26.12 uA at tt
+       on the multiplier's schematic, where ``sizing`` sums 26.11 uA at Ix = Iy = +200 nA and
+       19.41 uA at zero input. ``tests/test_multiplier_benches.py`` picks the larger of two unequal
+       draws of either slope on the stand-in.
    * - O3, extraction leaves out the well capacitance
      - The kit's Magic rules give no n-well capacitance, so each loop well (about 0.11 pF beside
        0.9 pF of Cgg) is missing and the extracted bandwidth reads 5 % to 10 % high, where the row
@@ -207,7 +210,8 @@ corner. DRC and LVS are clean in both runs.
 Cases of the second review
 --------------------------
 
-The five cases concern the multiplier and the reference, and neither is built yet. We checked the
+The five cases concern the multiplier and the reference. The multiplier's schematic and its static
+benches are built, the reference is not. We checked the
 arithmetic of each case on the ideal class-A squarer law and, for case 2, with the kit's resistor
 models. Every case is listed in ``signoff/pending`` under the row named below. The scripts and their
 outputs are scratch work and are not kept in the repository.
@@ -223,7 +227,7 @@ outputs are scratch work and are not kept in the repository.
    * - 1
      - Nonlinearity over mismatch, with the offset trim held
      - held
-     - ``multiplier:spec:nonlinearity_mc``
+     - ``multiplier:spec:nonlinearity_mc/schematic``
    * - 2
      - Resistor corners and the reference's temperature pairing
      - partly held
@@ -235,11 +239,12 @@ outputs are scratch work and are not kept in the repository.
    * - 4
      - An ac bench with one input in one quadrant
      - held
-     - ``multiplier:spec:ac_iy``
+     - ``multiplier:spec:bandwidth_both_inputs`` and ``multiplier:spec:peaking_both_inputs``
    * - 5
      - IC at the low end of the reference's range
      - held
-     - ``multiplier:spec:ib_range``
+     - ``multiplier:spec:nonlinearity_ib_range/schematic``,
+       ``multiplier:spec:supply_current_240na/schematic`` and ``multiplier:spec:thd_ib_range``
 
 Case 1, nonlinearity over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -611,3 +616,41 @@ says otherwise, and all of those tests pass on the commit that took in the revie
      - LU.b took 14 s for 1000 violations, growing with the square of the count.
      - low
      - open. Written down in the layout check notes.
+
+Findings of the review of the trim change
+-----------------------------------------
+
+The review of the trim change (T1 to T5) led to gate-offset trims. The multiplier of
+``doc/multiplier.rst`` is the first built with them. T1 to T3 wait for the squarer study and the
+dynamic benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Finding
+     - Fix
+     - State
+   * - T4, a source-resistor trim carries the loop current
+     - Only a gate offset, in a lead with no DC current, is allowed.
+     - Covered on the schematic. Each squarer's trim is an rppd resistor in the gate lead of M1
+       that carries the DAC current alone, and ``tests/test_multiplier_schematic.py`` reads the
+       netlist to show that the sources of M1 to M4 hold only the loop devices, their feeds and
+       their dummies.
+   * - T5, the supply budget leaves nothing for 240 nA and the trims
+     - ``sizing`` budgets the supply at 240 nA with the trims, and the 240 nA ``dc`` run holds the
+       supply row.
+     - Covered, and the row is missed. ``sizing`` gives 29.84 uA at ``ib`` = 240 nA with the DAC
+       branches, and the own row ``supply_current_240na`` reads 29.8 uA to 30.9 uA on the
+       schematic at the five corners, against 3 uA.
+   * - S1 (case 1), nonlinearity over mismatch hidden by the offset trim
+     - The project's ``dc_mc`` row with three trim codes held.
+     - Row built and missed. ``nonlinearity_mc`` reads 4.54 % at tt, 13.3 % at ss_cold and
+       17.0 % at ff_hot (mean + 3 sigma, 40 samples) on the schematic. The spread at tt agrees with
+       the ``sizing`` draw within the factor of 2 that ``tests/test_multiplier_compare.py`` holds;
+       the cold and hot corners add the nominal error of the sink of 4 IB near its knee.
+   * - S5 (case 5), static part
+     - IC/IB of at least 2.75, and dc at 160 nA and 240 nA with the other input at -200 nA.
+     - Covered, and the nonlinearity row is missed. IC is 17/6 IB, 453 nA at 160 nA
+       (``ic_at_160na`` in ``sizing``). ``nonlinearity_ib_range`` reads 0.44 % to 6.1 % and
+       30.7 % at ss_cold and 240 nA. The thd part waits for the dynamic benches.

@@ -656,8 +656,8 @@ def trims(candidate, table, corner):
     return found
 
 
-def nonlinearity(candidate, table, corner, samples=300, seed=1, trimmed=True):
-    """Nonlinearity over mismatch, |mean| + 3 sigma of the samples, in % of the peak-to-peak product.
+def nonlinearity_samples(candidate, table, corner, samples=300, seed=1, trimmed=True):
+    """Nonlinearity of each drawn sample, in % of the peak-to-peak product, from mismatch alone.
 
     Each sample draws the threshold and current-factor parts of every squarer's gain error, trims
     them at 27 C to whole codes within range (when trimmed), and holds the codes at the corner. The
@@ -687,6 +687,12 @@ def nonlinearity(candidate, table, corner, samples=300, seed=1, trimmed=True):
             errors[number] = error
         worst_error = max(abs(sum(signs[number] * errors[number] * output[number] for number in errors)) for output in outputs)
         figures.append(100 * worst_error / span)
+    return figures
+
+
+def nonlinearity(candidate, table, corner, samples=300, seed=1, trimmed=True):
+    """Nonlinearity over mismatch, |mean| + 3 sigma of the drawn samples, in %."""
+    figures = nonlinearity_samples(candidate, table, corner, samples, seed, trimmed)
     mean = sum(figures) / len(figures)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in figures) / (len(figures) - 1))
     return abs(mean) + 3 * sigma

@@ -1,0 +1,81 @@
+import re
+import tempfile
+
+from simulation import CASES, ROOT, ngspice, printed
+from squarer_runs import MODELS, MissingFigure, conditions, figures, models
+
+DECKS = ROOT / "build/netlist/tb"
+NETLIST = ROOT / "build/netlist/multiplier.spice"
+STAND_IN = CASES / "multiplier_ideal.spice"
+PINS = ["vdd", "vss", "ib", "ix", "iy", *(f"t{squarer}_{bit}" for squarer in (1, 2, 3) for bit in range(5)), "iout"]
+CODES = ["trim_code1", "trim_code2", "trim_code3", "saturated"]
+FIGURES = {
+    "dc": CODES + ["nonlinearity_untrimmed_pct", "nonlinearity_pct", "supply_current_ua"],
+    "dc_mc": CODES + ["nonlinearity_untrimmed_pct", "nonlinearity_pct", "supply_current_ua"],
+    "offset": CODES + ["offset_untrimmed_na", "offset_na"],
+    "dc_ib": CODES + ["nonlinearity_pct", "supply_current_ua"],
+}
+FAILED = 1e6  # what a deck prints for a figure whose trim search failed
+
+
+def stand_in(**values):
+    """The behavioural multiplier, with the given subcircuit parameters in place of its defaults."""
+    text = STAND_IN.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"(?m)^(\+.*\s){name}=\S+", rf"\g<1>{name}={value}", text)
+        if count != 1:
+            raise KeyError(f"the stand-in has no parameter {name}")
+    return text
+
+
+def real_cell():
+    """The schematic netlist of the multiplier as a subcircuit, because xschem leaves its .subckt line commented."""
+    text, count = re.subn(r"^\*\*(\.subckt|\.ends)", r"\1", NETLIST.read_text(), flags=re.M)
+    header = re.search(r"^\.subckt multiplier (.*)$", text, re.M)
+    if count != 2 or header is None or header.group(1).split() != PINS:
+        raise RuntimeError(f"{NETLIST} is not the multiplier cell with pins {' '.join(PINS)}")
+    return re.sub(r"^\.end\s*$", "", text, flags=re.M)
+
+
+def deck(bench, cell, vdd=1.2, temp=27, ib=None, models="", edit=None):
+    """A bench's netlist with its own cells and models taken out, the given cell put in and the conditions set.
+
+    The conditions come last, as signoff sets them, so that a deck which held on to its own would be caught.
+    """
+    text = (DECKS / f"{bench}.spice").read_text()
+    text = re.sub(r"(?ms)^\.subckt .*?^\.ends\s*$", "", text)
+    text = re.sub(r"(?m)^\.(lib|end)\b.*$", "", text)
+    if edit:
+        text = edit(text)
+    conditions = [f".temp {temp}", f".param vdd={vdd}"] + ([f".param ib={ib}"] if ib is not None else [])
+    return "\n".join([text.rstrip(), *conditions, models, cell, ".end", ""])
+
+
+def corner_deck(bench, corner, cell=None, seed=None, ib=None, edit=None):
+    """A bench's deck on the real multiplier, or on the given cell, at a corner of the limits file."""
+    entry = conditions(corner)
+    lines = [re.sub(r"(?m)^\.temp .*$", "", models(corner, mismatch=seed is not None)).strip()]
+    lines.append(f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}" + ("_mismatch" if seed is not None else ""))
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return deck(bench, cell or real_cell(), vdd=entry["vdd"], temp=entry["temp"], ib=ib, models="\n".join(lines), edit=edit)
+
+
+def simulate(text, folder=None, kit=False):
+    """ngspice's output for a deck, run in folder or in a scratch folder."""
+    if folder is None:
+        with tempfile.TemporaryDirectory(prefix="multiplier_") as scratch:
+            return ngspice(text, scratch, kit=kit)
+    return ngspice(text, folder, kit=kit)
+
+
+def errors(output):
+    return [line for line in output.splitlines() if re.search(r"^\s*(error|fatal)\b|^Warning from checkvalid", line, re.I)]
+
+
+def run(bench, text, folder=None, kit=False):
+    """The figures of one run of a bench's deck. A run with an error in its log has no figures."""
+    output = simulate(text, folder, kit)
+    if found := errors(output):
+        raise MissingFigure(f"{bench}: {found[0]}\n{output[-3000:]}")
+    return figures(output, FIGURES[bench])

@@ -1,0 +1,214 @@
+import math
+
+import pytest
+
+import multiplier_runs
+from multiplier_runs import FAILED, FIGURES, MissingFigure, deck, errors, figures, run, simulate, stand_in
+from simulation import printed
+
+IB = 200e-9
+STEP = 100e-6  # the stand-in's defaults
+SLOPE = 1.33
+GRID = [-200e-9 + 20e-9 * k for k in range(21)]
+
+
+def thermal_voltage(temp):
+    return 8.617333e-5 * (temp + 273.15)
+
+
+def gains(codes, errors, temp):
+    return [(1 + error) * math.exp((code - 16) * STEP / (SLOPE * thermal_voltage(temp))) for code, error in zip(codes, errors)]
+
+
+def output(x, y, gain, ib=IB, offset=0.0, ab=0.0):
+    """The stand-in's law: squarer 3 on x + y less squarers 1 and 2, with the pedestal 2*IB added back.
+
+    ab is the share of the exact class-AB law in each squarer, the rest being class A.
+    """
+    def square(u):
+        return (1 - ab) * (u + 2 * math.sqrt(2) * ib) ** 2 / (4 * ib) + ab * math.sqrt(u * u + 4 * ib * ib)
+
+    return gain[2] * square(x + y) - gain[0] * square(x) - gain[1] * square(y) + 2 * ib + offset
+
+
+def nonlinearity(gain, ib=IB, offset=0.0, ab=0.0, lines=False):
+    points = [(x, y) for x in GRID for y in GRID if not lines or min(x, y) < -199e-9]
+    values = {point: output(*point, gain, ib, offset, ab) for point in points}
+    worst = max(abs(value - x * y / (2 * ib)) for (x, y), value in values.items())
+    return 100 * worst / (max(values.values()) - min(values.values()))
+
+
+def hand_codes(errors, offset=0.0, ib=IB):
+    """Codes that make every squarer's gain 1 + offset/(2*IB) at 27 C, which nulls both feedthroughs and the offset."""
+    target = 1 + offset / (2 * ib)
+    return [16 + math.log(target / (1 + error)) * SLOPE * thermal_voltage(27) / STEP for error in errors]
+
+
+def codes_of(found):
+    return [found[f"trim_code{k}"] for k in (1, 2, 3)]
+
+
+def bench(name, tmp_path, vdd=1.2, temp=27, ib=None, edit=None, **values):
+    text = deck(name, stand_in(**values), vdd=vdd, temp=temp, ib=ib, edit=edit)
+    return run(name, text, tmp_path)
+
+
+ERRORS = [
+    pytest.param((0.01, -0.02, 0.005), 0.0, id="mixed"),
+    pytest.param((-0.03, 0.012, -0.02), 3e-9, id="mixed-offset"),
+    pytest.param((0.035, 0.03, 0.04), -2e-9, id="all-high"),
+    pytest.param((-0.04, -0.025, -0.035), 0.0, id="all-low"),
+]
+
+
+# TRIM SEARCH
+
+@pytest.mark.parametrize("errors, offset", ERRORS)
+def test_search_finds_hand_codes(tmp_path, errors, offset):
+    found = bench("dc", tmp_path, e1=errors[0], e2=errors[1], e3=errors[2], offset=offset)
+    assert codes_of(found) == pytest.approx(hand_codes(errors, offset), abs=1.0)
+    assert found["saturated"] == 0
+    gain = gains(codes_of(found), errors, 27)
+    assert found["nonlinearity_pct"] == pytest.approx(nonlinearity(gain, offset=offset), rel=1e-4, abs=1e-6)
+    assert found["nonlinearity_untrimmed_pct"] == pytest.approx(nonlinearity(gains([16] * 3, errors, 27), offset=offset), rel=1e-4)
+    assert found["nonlinearity_pct"] < 1.0 < found["nonlinearity_untrimmed_pct"]
+
+
+@pytest.mark.parametrize("errors, offset", ERRORS)
+def test_offset_after_search(tmp_path, errors, offset):
+    found = bench("offset", tmp_path, e1=errors[0], e2=errors[1], e3=errors[2], offset=offset)
+    assert codes_of(found) == pytest.approx(hand_codes(errors, offset), abs=1.0)
+    gain = gains(codes_of(found), errors, 27)
+    assert found["offset_na"] == pytest.approx(1e9 * output(0, 0, gain, offset=offset), abs=1e-4)
+    assert found["offset_untrimmed_na"] == pytest.approx(1e9 * ((errors[2] - errors[0] - errors[1]) * 2 * IB + offset), abs=1e-4)
+    # One code moves the output by about 0.3 % of the 400 nA pedestal, so rounding leaves under 1.5 nA.
+    assert abs(found["offset_na"]) < 1.5
+
+
+def test_search_runs_at_27c_and_restores_the_corner(tmp_path):
+    # At -40 C the same codes would move the gains 1.29 times as far, and the output offset has a
+    # supply term of -6 nA at 1.08 V, so a search at the corner would find other codes.
+    errors = (0.03, -0.03, 0.01)
+    found = bench("dc", tmp_path, vdd=1.08, temp=-40, e1=errors[0], e2=errors[1], e3=errors[2], psr=50e-9, tempco=0.002)
+    assert codes_of(found) == pytest.approx(hand_codes(errors), abs=1.0)
+    assert found["supply_current_ua"] == pytest.approx(2 * 1.08 / 1.2 * (1 - 0.002 * 67), rel=1e-6)
+    gain = gains(codes_of(found), errors, -40)
+    assert found["nonlinearity_pct"] == pytest.approx(nonlinearity(gain, offset=-6e-9), rel=1e-4)
+
+    offset = bench("offset", tmp_path, vdd=1.08, temp=-40, e1=errors[0], e2=errors[1], e3=errors[2], psr=50e-9)
+    assert codes_of(offset) == codes_of(found)
+    assert offset["offset_na"] == pytest.approx(1e9 * output(0, 0, gain, offset=-6e-9), abs=1e-4)
+
+
+@pytest.mark.parametrize("errors, end", [((0.2, 0.0, 0.0), 0), ((0.0, -0.2, 0.0), 31)], ids=["high", "low"])
+def test_error_beyond_the_range_saturates_and_fails(tmp_path, errors, end):
+    found = bench("dc", tmp_path, e1=errors[0], e2=errors[1], e3=errors[2])
+    squarer = 0 if errors[0] else 1
+    assert codes_of(found)[squarer] == end
+    assert found["saturated"] == 1
+    assert found["nonlinearity_pct"] > 4.0
+
+
+@pytest.mark.parametrize("name", FIGURES)
+def test_codes_without_effect_fail_every_figure(tmp_path, name):
+    found = bench(name, tmp_path, step=0, e1=0.01)
+    judged = [figure for figure in FIGURES[name] if figure not in multiplier_runs.CODES and "untrimmed" not in figure]
+    assert {figure: found[figure] for figure in judged} == {figure: FAILED for figure in judged}
+
+
+def test_dead_trim_code_fails(tmp_path):
+    # Squarer 2's bits stay at code 16, so its column of the system is zero.
+    found = bench("dc", tmp_path, edit=lambda text: text.replace("bit(v(code2)", "bit(16"), e2=0.01)
+    assert found["nonlinearity_pct"] == FAILED and found["supply_current_ua"] == FAILED
+
+
+def test_output_not_finite_at_27c_fails(tmp_path):
+    cell = stand_in().replace("+ psr * (v(vdd) - 1.2)", "+ psr * (v(vdd) - 1.2) + 1e-9 / (temper - 27)")
+    found = run("dc", deck("dc", cell, vdd=1.08, temp=-40), tmp_path)
+    assert found["nonlinearity_pct"] == FAILED and found["supply_current_ua"] == FAILED
+
+
+@pytest.mark.parametrize("name", FIGURES)
+def test_search_sweep_that_does_not_run_fails(tmp_path, name):
+    text = deck(name, stand_in(), edit=lambda text: text.replace("dc Iy -200n 200n 400n", "dc Iz -200n 200n 400n"))
+    output = simulate(text, tmp_path)
+    assert errors(output)
+    judged = [figure for figure in FIGURES[name] if figure not in multiplier_runs.CODES and "untrimmed" not in figure]
+    assert figures(output, judged) == {figure: FAILED for figure in judged}
+
+
+@pytest.mark.parametrize("name", FIGURES)
+def test_deck_without_cell_prints_no_figure(tmp_path, name):
+    output = simulate(deck(name, ""), tmp_path)
+    assert errors(output)
+    with pytest.raises(MissingFigure):
+        run(name, deck(name, ""), tmp_path)
+    assert all(printed(output, figure) == [] for figure in FIGURES[name] if figure not in multiplier_runs.CODES)
+
+
+# SUPPLY
+
+@pytest.mark.parametrize("slope", [1.0, -1.0], ids=["rising", "falling"])
+def test_supply_is_the_greatest_draw(tmp_path, slope):
+    # The draw is 2 uA + slope * Ix, so 2.2 uA at one end of the Ix range and 1.8 uA at the other.
+    found = bench("dc", tmp_path, drawx=slope)
+    assert found["supply_current_ua"] == pytest.approx(2.2, rel=1e-6)
+
+
+# NONLINEARITY
+
+def test_ideal_class_a_law_is_exact(tmp_path):
+    found = bench("dc", tmp_path)
+    assert codes_of(found) == [16, 16, 16]
+    assert found["nonlinearity_pct"] < 1e-6 and found["nonlinearity_untrimmed_pct"] < 1e-6
+
+
+def test_exact_class_ab_law(tmp_path):
+    # The class-AB law has no linear term, so the gains give the search no feedthrough to null.
+    found = bench("dc", tmp_path, ab=1)
+    expected = nonlinearity([1, 1, 1], ab=1.0)
+    assert expected == pytest.approx(17.3, abs=0.05)
+    assert found["nonlinearity_untrimmed_pct"] == pytest.approx(expected, rel=1e-3)
+    assert found["nonlinearity_pct"] == FAILED
+
+
+def test_half_class_ab_law_after_search(tmp_path):
+    errors = (-0.02, 0.01, 0.015)
+    found = bench("dc", tmp_path, e1=errors[0], e2=errors[1], e3=errors[2], ab=0.5)
+    assert codes_of(found) == pytest.approx(hand_codes(errors), abs=1.0)
+    gain = gains(codes_of(found), errors, 27)
+    expected = nonlinearity(gain, ab=0.5)
+    assert 7 < expected < 10
+    assert found["nonlinearity_pct"] == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["dc", "dc_mc"])
+def test_mismatch_bench_is_the_dc_bench(tmp_path, name):
+    errors = (0.01, -0.02, 0.005)
+    found = bench(name, tmp_path, e1=errors[0], e2=errors[1], e3=errors[2])
+    gain = gains(codes_of(found), errors, 27)
+    assert found["nonlinearity_pct"] == pytest.approx(nonlinearity(gain), rel=1e-4)
+
+
+# BIAS RANGE
+
+@pytest.mark.parametrize("ib", [160e-9, 240e-9])
+def test_bias_bench_uses_its_own_ib(tmp_path, ib):
+    found = bench("dc_ib", tmp_path, ib=ib)
+    assert codes_of(found) == [16, 16, 16]
+    assert found["nonlinearity_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("ib", [160e-9, 240e-9])
+def test_bias_bench_against_hand_value(tmp_path, ib):
+    errors = (0.02, -0.01, 0.01)
+    found = bench("dc_ib", tmp_path, ib=ib, e1=errors[0], e2=errors[1], e3=errors[2], ab=0.5)
+    assert codes_of(found) == pytest.approx(hand_codes(errors, ib=ib), abs=1.0)
+    gain = gains(codes_of(found), errors, 27)
+    assert found["nonlinearity_pct"] == pytest.approx(nonlinearity(gain, ib=ib, ab=0.5, lines=True), rel=1e-4)
+
+
+def test_bias_bench_supply_with_the_codes_at_their_ends(tmp_path):
+    # The draw grows by 1 nA a code step of each squarer, so every code at 31 draws the most.
+    found = bench("dc_ib", tmp_path, ib=240e-9, drawx=-1.0, trimdraw=1e-9)
+    assert found["supply_current_ua"] == pytest.approx(2 + 0.2 + 93e-3, rel=1e-6)
