@@ -1,8 +1,8 @@
 import argparse
 import ast
-import cmath
 import dataclasses
 import math
+import random
 import sys
 import tomllib
 from pathlib import Path
@@ -639,15 +639,15 @@ def trims(candidate, table, corner):
         raise SizingError("the limits file has no tt corner to trim at")
     trimmed = dataclasses.replace(every["tt"], temp=TRIM_TEMPERATURE)
     base = _squarer_errors(candidate, table, trimmed)
-    scope = Point(candidate, table, trimmed).scope
-    step = candidate.trim["step"](scope)
+    point = Point(candidate, table, trimmed)
+    step = candidate.trim["step"](point.scope)
     ratio = (TRIM_TEMPERATURE + 273.15) / (corner.temp + 273.15)
     found = []
     for number in candidate.trim["squarers"]:
         if number not in base:
             raise SizingError(f"{candidate.name}: squarer {number} has no random offset term to trim")
         threshold, beta = base[number]
-        n = Point(candidate, table, trimmed)._device(candidate.sizes[LOOP], Point(candidate, table, trimmed).squarer(number)["i1"], "trim").n
+        n = point._device(candidate.sizes[LOOP], point.squarer(number)["i1"], "trim").n
         relative = step / (n * trimmed.ut) if candidate.trim["kind"] == "gate" else step
         codes = 2 ** (candidate.trim["bits"] - 1) - 0.5
         drift = beta * (1 - ratio) if candidate.trim["kind"] == "gate" else threshold * (ratio - 1)
@@ -662,8 +662,6 @@ def nonlinearity_samples(candidate, table, corner, samples=300, seed=1, trimmed=
     Each sample draws the threshold and current-factor parts of every squarer's gain error, trims
     them at 27 C to whole codes within range (when trimmed), and holds the codes at the corner. The
     output error over the dc grid is then the sum of each squarer's gain error times its I4."""
-    import random
-
     draw = random.Random(seed)
     base = _squarer_errors(candidate, table, dataclasses.replace(corners()["tt"], temp=TRIM_TEMPERATURE))
     ratio = (TRIM_TEMPERATURE + 273.15) / (corner.temp + 273.15)

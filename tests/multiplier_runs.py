@@ -1,7 +1,7 @@
 import re
 import tempfile
 
-from simulation import CASES, ROOT, ngspice, printed
+from simulation import CASES, ROOT, ngspice
 from squarer_runs import MODELS, MissingFigure, conditions, figures, models
 
 DECKS = ROOT / "build/netlist/tb"

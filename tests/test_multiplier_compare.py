@@ -1,5 +1,4 @@
 import math
-import re
 import statistics
 from concurrent.futures import ThreadPoolExecutor
 
