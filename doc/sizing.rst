@@ -1,10 +1,11 @@
 Sizing
 ======
 
-``gauge_quad.sizing`` turns a candidate into the six figures that pull against each other in the
+``gauge_quad.sizing`` turns a candidate into the figures that pull against each other in the
 multiplier: supply current, output offset, stack headroom, the two-path bandwidth and peaking,
-output noise, and the bound between offset and speed. Each figure is printed beside its row of the
-multiplier's specification, with the corner and input at which it is worst.
+distortion, output noise with the mirror lengths that flicker noise asks for, and the bound between
+offset and speed. Each figure is printed beside its row of the multiplier's specification, with the
+corner and input at which it is worst.
 
 .. code-block:: sh
 
@@ -60,6 +61,11 @@ errors are fixed amounts drawn once an instance. For the loop device of ``tlquad
 length error. For one PMOS of 10/2 um, 40 Monte Carlo seeds gave 0.424 mV and 0.141 % against the
 formulas' 0.492 mV and 0.131 % (``tests/test_devices.py``).
 
+The distortion estimate runs squarer 3 down to about 4 nA at ``ib`` = 160 nA, which is a third of
+the table's lowest current a square for the loop devices. Only there, and down to a tenth of the
+table, a device is taken in weak inversion: every quantity per ampere or per area keeps its value at
+the lowest row, and vgs falls by n UT ln of the shortfall. Every other figure refuses such a point.
+
 The n-well junction capacitance comes from the kit's ``ddnwpsub`` diode parameters. A well of
 730 um^2 and 132 um of edge has 119 fF at zero bias and 93 fF at 0.5 V reverse, which an ngspice
 run of the kit's diode reproduces.
@@ -92,8 +98,9 @@ use the functions ``vgs``, ``vsg``, ``vth``, ``gm``, ``gms``, ``gm_id``, ``n``, 
        weight at the output
      - \|mean\| + 3 sigma at tt, ss_cold and ff_hot, against the row less 20 %
    * - ``[[pole]]``
-     - the conductance and capacitance of a signal node
-     - the two-path response for each input with the other at +200 nA and -200 nA
+     - the conductance and capacitance of a signal node, and with ``inside`` the loop it lies in
+     - the two-path response for each input with the other at +200 nA and -200 nA, and the
+       distortion
    * - ``[[noise]]``
      - a device's current and its gain to the output
      - the output noise density at 10 kHz, at zero and at full input
@@ -110,6 +117,23 @@ copies weigh together (MC0 moves I1 and I2 alike, 2 I4, and the copies of MB0 ca
 I4). The noise gains are worked the same way. The bound takes the heaviest term of the size named
 ``loop``, gives it an equal share of the budget among all random terms, and returns the pole per uA
 of a device of that area.
+
+Two-path response
+-----------------
+
+Each path is a cascade of first-order lags, one for each ``[[pole]]`` entry of its squarer and one
+for each global entry, which both paths share. An entry that others name with ``inside`` closes a
+loop over them. Its g/c is then the loop's unity-gain frequency wu, and the loop passes
+1/(1 + s/wu (1 + s/p1)(1 + s/p2)), where p1 and p2 are the poles inside it. A loop with nothing
+inside is a plain lag. Note that poles inside a loop add no delay of first order, which the same
+poles as plain lags would.
+
+The poles are worked out at the operating point of each case, with the loop currents that the held
+input sets. The well of each loop device is taken at its own node voltage as reverse bias (M1 at a,
+M4 at c, and M2 and M3 at b, where they share a well), which gives 231 fF, 426 fF and 232 fF at tt
+against 276 fF for one loop well at zero bias. The ratio of the two paths' slowest poles is no
+longer printed, because no fixed ratio holds at both signs of the held input (finding T3). The
+model at both inputs and both signs takes its place.
 
 The comparison squarer
 ----------------------
@@ -158,6 +182,11 @@ commit that added the module.
      - 30, 0.510
      - 21, 0.573 (operating point)
      - 20 mV; nodes a, b, c within 10 mV, d3 up to 70 mV low
+
+The two-path row was run again on the per-node poles of the drawn multiplier (below). The estimate
+now reads 207 kHz and 0.31 dB against the same run's 175 kHz and 0.07 dB. Each path alone lies
+within 4 % of its own -3 dB frequency in the run (124 kHz against 119 kHz for squarer 3, 107 kHz
+against 107 kHz for squarer 1), so the difference of two nearly equal paths carries the error.
 
 The device shares of the noise agree one by one within a few percent (MB2 0.82 against
 0.81 pA/rtHz, MC0 0.81 against 0.80). The offset means are the weak part. The estimate's mean terms
@@ -224,6 +253,8 @@ outputs of squarers 1 and 2 taken off the output node through NMOS copies.
      - a loop device given an equal share of 53 random terms needs 15060 um^2. The squarer alone
        (14 terms) gives 0.59 MHz per uA.
 
+On the per-node poles of the drawn multiplier, class_a reads 0.151 MHz and 0.58 dB.
+
 The straightforward form misses supply by a factor of about ten, offset by about nine and bandwidth
 by about eight, which is what the review of the plan foresaw for the supply and the bound. The
 squarer study works from these figures.
@@ -232,6 +263,174 @@ The plan's 0.77 MHz per uA for 16 terms is not the same sum. The formula of ``bo
 plan's inputs (PMOS, 400 nA of weight, 16 terms) gives 1.03, 0.80 and 1.20 MHz per uA at tt,
 ss_cold and ff_hot with the whole 8 nA, and 0.66, 0.51 and 0.77 MHz per uA with a fifth kept back,
 which is the budget that ``sizing`` uses. These numbers come from the fresh review below.
+
+The drawn multiplier
+--------------------
+
+``gauge_quad/candidates/multiplier.toml`` describes ``xschem/multiplier.sch``. Its poles were placed
+against a scratch AC run of the schematic netlist (``build/netlist/multiplier.spice``, from commit
+6a1dbe9) at tt with the corner models that ``corner_deck`` of ``tests/multiplier_runs.py`` loads,
+50 fF on ``ix`` and ``iy``, ``iout`` held at vdd/2 by a voltage source, ``ib`` from an ideal 200 nA
+source, and every trim code at 16. The run printed the AC voltage of every node on the signal path
+and the current of each squarer's output copy, so each stage could be compared with its own entries.
+A second run added the model's well junctions at a, b and c of each squarer as fixed capacitors,
+because the schematic holds none. One entry stands for each node:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 17 17
+
+   * - Entry
+     - Node
+     - Iy = +200 nA, squarers 3 and 1 (MHz)
+     - Iy = -200 nA
+   * - splitter, nodes ix and xx
+     - the input's stacked diode, both paths. Node xx carries the gates of MX, MX1 and MX3 (11 pF),
+       and ix adds its own time constant at the stack's resistance.
+     - 0.165
+     - 0.165
+   * - copy cascodes
+     - xmx1 and xmx3, the sources of the copies' cascodes, both paths
+     - 1.70
+     - 1.70
+   * - node refc
+     - the gates of MC0, MC1 and MC2 (23 pF)
+     - 0.136, 0.111
+     - 0.082, 0.111
+   * - node a, node b
+     - the loop's input nodes with their wells
+     - 2.55 and 7.4, 1.94 and 6.5
+     - 1.30 and 5.7, 1.94 and 6.5
+   * - loop through d3
+     - the loop that holds M3 at 4 IB, integrating on CC, with nodes p (MP, MF and MO gates) and c
+       (M4's source and well, M3's gate) inside it
+     - 0.252 over 1.49 and 1.73, 0.236 over 1.10 and 1.04
+     - 0.193 over 0.72 and 0.47, 0.236 over 1.10 and 1.04
+   * - node sum, node xs
+     - the output mirror of squarers 1 and 2, path 1 only
+     - 0.47 and 0.71
+     - 0.35 and 0.53
+
+Four things had been missing. The output mirror was taken on 4/10 um fingers, whose W/L is four
+times that of the drawn 2/20 um. At 1.1 uA these devices work in moderate inversion, so gm read 38 %
+high and the gate capacitance 40 % low, and the upper diode's source, which follows at about half the
+swing, was left out. Its one pole read 0.77 MHz where the run shows two near 0.4 MHz and 0.7 MHz.
+Nodes p and c of the loop were left out, and the loop devices were given gm times n at their
+sources, although their wells sit on those sources. The copies' cascode sources were missing too.
+
+The estimate against the scratch runs, tt, codes at 16:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Case
+     - Estimate (before this change)
+     - Scratch AC, as drawn
+     - Scratch AC, wells added
+   * - Ix, Iy = +200 nA
+     - 0.261 MHz, 2.55 dB (0.157 MHz, 0.53 dB)
+     - 0.238 MHz, 2.26 dB
+     - 0.242 MHz, 2.49 dB
+   * - Ix, Iy = -200 nA
+     - 0.095 MHz, 0.00 dB (0.110 MHz, 0.07 dB)
+     - 0.105 MHz, 0.00 dB
+     - 0.109 MHz, 0.01 dB
+   * - Iy, Ix = +200 nA
+     - 0.261 MHz, 2.55 dB
+     - 0.238 MHz, 2.26 dB
+     - 0.242 MHz, 2.49 dB
+   * - Iy, Ix = -200 nA
+     - 0.095 MHz, 0.00 dB
+     - 0.105 MHz, 0.00 dB
+     - 0.109 MHz, 0.01 dB
+
+The same scratch deck as drawn at ss_cold gave 0.265 MHz and 2.09 dB at +200 nA and 0.120 MHz at
+-200 nA (estimate 0.308 MHz, 2.23 dB and 0.118 MHz), and at ff_hot 0.229 MHz and 2.71 dB, and
+0.098 MHz (estimate 0.227 MHz, 2.81 dB and 0.080 MHz). The paths alone follow the run within 20
+degrees of phase up to 300 kHz. With both paths near 0.1 MHz, the peaking at +200 nA comes from
+squarer 1's path, which the output mirror makes the slower, against the larger gain of squarer 3.
+
+Distortion
+----------
+
+``distortion`` drives one input with 200 nA at 50 kHz while the other is held. Each squarer's
+output follows its static law at the instantaneous input and passes its path's lags, whose poles
+are worked out at 25 input levels over the swing and interpolated between them. A lag is stepped
+exactly for an input that moves linearly over the step, and a loop by fourth-order Runge-Kutta in
+as many parts as its fastest rate needs. The run takes 128 steps a period over six periods from
+rest at the first input, and THD = sqrt(A2^2 + ... + A9^2)/A1 is taken over the last two, with A1
+the output's own fundamental. The ideal product at the run's ``ib`` is printed beside it. Twice the
+steps, twice the periods or twice the levels move the figures by less than 1 %.
+
+A gate-offset code c multiplies I4 of each trimmed squarer by exp((c - 16) step/(n UT)), with n of
+M1 at the held input and UT at the corner, and every name worked out from I4, such as node c and the
+loop's poles, follows it. A current code multiplies I4 by 1 + (c - 16) step. The figures run every
+code at 16, where the model finds them, at 0 and at 31, each input driven, at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Row
+     - Runs
+     - Estimate for the drawn multiplier
+   * - ``thd``
+     - ``ib`` = 200 nA, the other input at +200 nA
+     - 2.23 % at ff_hot, codes at 31 (1.44 % to 2.23 % over the corners and codes)
+   * - ``thd_ib``
+     - ``ib`` = 160 nA and 240 nA, the other input at -200 nA
+     - 18.6 % at ss_cold, 160 nA, codes at 0 (15.7 % to 18.6 % at 160 nA, 3.4 % to 6.0 % at 240 nA)
+
+At 160 nA and codes at 0, squarer 3 runs I4 down to 4.1 nA and I1 down to 53 nA. There its node
+refc falls to 16 kHz and its loop crosses unity at 41 kHz with node c at 14 kHz inside it. This is
+finding T2, and the estimate puts it near 18 %. The fundamental at 50 kHz reads 1.25 times the ideal
+product at codes 16 and tt, because the response has risen by that much at 50 kHz on its way to the
+peak of 2.55 dB near 87 kHz. That gain error is not part of THD.
+
+``tests/test_sizing.py`` holds the distortion of one pole in squarer 3's path against the closed form
+of the ideal law, |H3(2w) - 1| A^2/(8 IB) over A/(2 IB) |(Y + IC) H3(w) - IC| for Ix = A sin(wt)
+and Iy = Y, within 0.5 %.
+
+Mirror lengths
+--------------
+
+``Table.flicker_length`` gives the shortest length of the table at which a device of a given type,
+width and current has no more flicker noise at 10 kHz than white noise, from the table's
+``noise_flicker_wl`` and ``noise_white``. A length at which the current a square falls outside the
+table is passed over. The noise figure lists every noise source of a size other than the loop
+devices against it, at the greatest current over zero and full input and at the corner that needs
+the longest device. For the drawn multiplier:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Devices
+     - Drawn L
+     - Needed L
+     - At
+   * - MO and MF (2/8 um twice)
+     - 8 um
+     - 10 um
+     - 1168 nA, tt. Flicker is 0.98 of white noise as drawn, between the table's 5 um and
+       10 um, so the check asks for 10 um.
+   * - MOBC and MOB (2/20 um, taken as 4/10 um)
+     - 20 um
+     - 2 um
+     - 1469 nA, tt
+   * - pedestal mirror (6/8.3 um)
+     - 8.3 um
+     - 5 um
+     - 400 nA, ss_cold
+   * - MC0 to MB2, MS0 and MS1, the trim units
+     - 10 um
+     - 0.5 um
+     - up to 967 nA, tt
+   * - splitter copies, MNF
+     - 10 um, 2 um
+     - 0.13 um
+     - 967 nA and 33 nA, tt
 
 Fresh review
 ------------

@@ -1,6 +1,7 @@
 import bisect
 import csv
 import dataclasses
+import functools
 import math
 import re
 import tomllib
@@ -16,6 +17,9 @@ COLUMNS = ("device", "corner", "temp", "l_um", "w_um", "current_per_square", "vg
            "cgg_per_area", "gds_id", "vdsat", "noise_white", "noise_flicker_wl")
 NAMES = ("device", "corner")
 QUANTITIES = ("vgs", "vth", "gm_id", "n", "cgg_per_area", "gds_id", "vdsat", "white_per_ampere", "noise_flicker_wl")
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
 # Relative slack on the table's edges, so that a length or density given as a rounded decimal still counts as inside.
 EDGE = 1e-9
@@ -63,9 +67,10 @@ class Point:
 class Table:
     """Device characteristics on a grid of length and drain current per square, one grid for each device and corner."""
 
-    def __init__(self, grids, path):
+    def __init__(self, grids, path, temps=None):
         self.grids = grids  # (device, corner) -> (lengths, densities, {quantity: rows over length of values over density})
         self.path = path
+        self.temps = temps or {}  # (device, corner) -> C
 
     @property
     def devices(self):
@@ -75,11 +80,14 @@ class Table:
     def corners(self):
         return sorted({corner for _, corner in self.grids})
 
-    def point(self, device, corner, w, l, current):
+    def point(self, device, corner, w, l, current, below=1.0):
         """The device of total width w and length l (um) carrying current (A) at the corner.
 
         corner is a corner name or a corner table from corners(). Values are interpolated linearly in
-        log(current per square) and log(L) between the table's points, and nothing outside the table is extrapolated."""
+        log(current per square) and log(L) between the table's points, and nothing outside the table is
+        extrapolated, except that below > 1 lets the current per square fall that many times under the
+        table's lowest. There the device is taken in weak inversion: every quantity per ampere or per
+        area keeps its value at the lowest row, and vgs falls by n UT ln of the shortfall."""
         if isinstance(corner, dict):
             corner = corner.get("name")
         if device not in self.devices:
@@ -94,12 +102,17 @@ class Table:
         if not lengths[0] * (1 - EDGE) <= l <= lengths[-1] * (1 + EDGE):
             raise TableError(f"L = {l:g} um is outside the table's {lengths[0]:g} um to {lengths[-1]:g} um "
                              f"for {device} at {corner}")
-        if not densities[0] * (1 - EDGE) <= density <= densities[-1] * (1 + EDGE):
+        if not (isinstance(below, (int, float)) and below >= 1):
+            raise TableError(f"below {below!r} must be a number of at least 1")
+        if not densities[0] / below * (1 - EDGE) <= density <= densities[-1] * (1 + EDGE):
             raise TableError(f"{current:g} A at W/L = {w:g}/{l:g} is {density:g} A per square, outside the table's "
                              f"{densities[0]:g} A to {densities[-1]:g} A for {device} at {corner}")
+        shortfall = max(densities[0] / density, 1.0)
+        if shortfall > 1 and (device, corner) not in self.temps:
+            raise TableError(f"{self.path} gives no temperature for {device} at {corner}")
 
         row, across = _bracket(lengths, l)
-        column, along = _bracket(densities, density)
+        column, along = _bracket(densities, density * shortfall)
         value = {}
         for quantity in QUANTITIES:
             grid = values[quantity]
@@ -107,11 +120,30 @@ class Table:
             high = grid[row + 1][column] + along * (grid[row + 1][column + 1] - grid[row + 1][column])
             value[quantity] = low + across * (high - low)
 
+        if shortfall > 1:
+            thermal = BOLTZMANN * (self.temps[device, corner] + 273.15) / CHARGE
+            value["vgs"] -= value["n"] * thermal * math.log(shortfall)
         return Point(
             vgs=value["vgs"], vth=value["vth"], gm=value["gm_id"] * current, gm_id=value["gm_id"], n=value["n"],
             cgg=value["cgg_per_area"] * w * l, gds=value["gds_id"] * current, vdsat=value["vdsat"],
             noise_white=value["white_per_ampere"] * current,
             noise_flicker=value["noise_flicker_wl"] * current ** 2 / (w * l))
+
+
+    def flicker_length(self, device, corner, w, current):
+        """The shortest length of the table (um) at which a device of total width w (um) carrying current (A)
+        has no more flicker noise at 10 kHz than white noise, or None when no length of the table does.
+        A length at which the current a square falls outside the table is passed over."""
+        if (device, corner) not in self.grids:
+            self.point(device, corner, w, 1.0, current)  # refuses with the reason
+        for length in self.grids[device, corner][0]:
+            try:
+                found = self.point(device, corner, w, length, current)
+            except TableError:
+                continue
+            if found.noise_flicker <= found.noise_white:
+                return length
+        return None
 
 
 def _bracket(points, value):
@@ -168,7 +200,7 @@ def load(path=None):
         row["white_per_ampere"] = row["noise_white"] / (row["current_per_square"] * row["w_um"] / row["l_um"])
         points[key] = row
 
-    grids = {}
+    grids, temps = {}, {}
     for device, corner in sorted({key[:2] for key in points}):
         lengths = sorted({key[2] for key in points if key[:2] == (device, corner)})
         densities = sorted({key[3] for key in points})
@@ -181,6 +213,7 @@ def load(path=None):
         values = {quantity: [[points[device, corner, length, density][quantity] for density in densities]
                              for length in lengths] for quantity in QUANTITIES}
         grids[device, corner] = (lengths, densities, values)
+        temps[device, corner] = next(row["temp"] for key, row in points.items() if key[:2] == (device, corner))
 
     every_corner = sorted({key[1] for key in points})
     for device in sorted({key[0] for key in points}):
@@ -192,7 +225,7 @@ def load(path=None):
                 absent = sorted(set(every_length) - set(grids[device, corner][0]))
                 raise TableError(f"{path} has a hole in its grid: {device} at {corner} has no rows for "
                                  f"L = {', '.join(f'{length:g}' for length in absent)} um")
-    return Table(grids, path)
+    return Table(grids, path, temps)
 
 
 # MISMATCH
@@ -345,6 +378,19 @@ def _expression(text, names, what):
         raise TableError(f"diodes.lib: cannot evaluate {what} = {text!r}: {error}") from None
 
 
+@functools.lru_cache(maxsize=1)
+def _well_diodes():
+    """The lines and diode models of the kit's ddnwpsub subcircuit, read once."""
+    file, body = _subcircuit("diodes.lib", "ddnwpsub")
+    lines = _continued(body)
+    models = {}
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".model":
+            models[words[1].lower()] = _assignments(" ".join(words[3:]))
+    return file, lines, models
+
+
 def well_capacitance(area_um2, perimeter_um, reverse_v=0.0):
     """Junction capacitance (F) of an n-well of the given area and edge to the p-substrate, at reverse_v reverse bias.
 
@@ -357,13 +403,7 @@ def well_capacitance(area_um2, perimeter_um, reverse_v=0.0):
         raise ValueError(f"area {area_um2!r} um^2 and perimeter {perimeter_um!r} um must not be negative")
     if reverse_v < 0:
         raise ValueError(f"reverse bias {reverse_v!r} V must not be negative, because the junction model holds in reverse only")
-    file, body = _subcircuit("diodes.lib", "ddnwpsub")
-    lines = _continued(body)
-    models = {}
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".model":
-            models[words[1].lower()] = _assignments(" ".join(words[3:]))
+    file, lines, models = _well_diodes()
     names = {"xds": 0.0, "mf": 1.0, "abus": float(area_um2), "pbs": float(perimeter_um)}
 
     total, counted = 0.0, []

@@ -143,11 +143,27 @@ def _entries(raw, key, fields, optional=()):
         parsed = {}
         for field in list(fields) + [field for field in optional if field in item]:
             value = item[field]
-            parsed[field] = value if field in ("kind", "size", "reference", "source") else Expression.parse(value, f"{where}.{field}")
+            parsed[field] = value if field in ("kind", "size", "reference", "source", "inside") else Expression.parse(value, f"{where}.{field}")
         if any(entry.name == name for entry in found):
             raise SizingError(f"{where}: two {key} entries share the name {name!r}")
         found.append(Entry(name, parsed, tuple(squarers), count))
     return found
+
+
+def _check_loops(poles):
+    """A pole marked inside names the entry that closes its loop, which must be a pole of its own
+    squarers and not itself inside another loop."""
+    by_name = {entry.name: entry for entry in poles}
+    for entry in poles:
+        if "inside" not in entry.fields:
+            continue
+        loop = by_name.get(entry.fields["inside"])
+        if not isinstance(entry.fields["inside"], str) or loop is None or loop is entry:
+            raise SizingError(f"pole {entry.name!r}: inside must name another pole entry, not {entry.fields['inside']!r}")
+        if "inside" in loop.fields:
+            raise SizingError(f"pole {entry.name!r}: the loop {loop.name!r} lies inside another loop itself")
+        if bool(entry.squarers) != bool(loop.squarers) or not set(entry.squarers) <= set(loop.squarers):
+            raise SizingError(f"pole {entry.name!r}: its squarers must be among those of the loop {loop.name!r}")
 
 
 def load(path):
@@ -208,8 +224,9 @@ def load(path):
     candidate = Candidate(
         raw["name"], path, _ordered(raw["bias"], "bias"), _ordered(raw.get("supply_bias", {}), "supply_bias"),
         _ordered(raw["inputs"], "inputs"), _ordered(raw.get("squarer", {}), "squarer"), sizes, branches,
-        _entries(raw, "stack", ("need", "have")), offsets, _entries(raw, "pole", ("g", "c")),
+        _entries(raw, "stack", ("need", "have")), offsets, _entries(raw, "pole", ("g", "c"), ("inside",)),
         _entries(raw, "noise", ("size", "current", "gain")))
+    _check_loops(candidate.poles)
     if "ib" not in candidate.bias:
         raise SizingError(f"{path}: [bias] has no ib")
     if "trim" in raw:
@@ -252,15 +269,24 @@ def limits():
 class Point:
     """Every name of a candidate evaluated at one corner and one pair of inputs."""
 
-    def __init__(self, candidate, table, corner, ix=0.0, iy=0.0, supply=False):
+    def __init__(self, candidate, table, corner, ix=0.0, iy=0.0, supply=False, bias=None, scale=None, below=1.0):
         self.candidate, self.table, self.corner = candidate, table, corner
         self.ix, self.iy = ix, iy
+        self.scale = scale or {}  # squarer: factor on its i4, as a trim code sets it
+        self.below = below  # how far under the table's lowest current a square a device may run
         scope = {"ix": ix, "iy": iy, "vdd": corner.vdd, "ut": corner.ut, "temp": corner.temp, "pi": math.pi}
         scope.update(self._functions())
         scope.update(candidate.sizes)
         # At the supply bias each name of [supply_bias] takes the place of its [bias] entry, and
-        # every later bias entry is worked out again from it.
+        # every later bias entry is worked out again from it. A value in bias does the same.
+        bias = bias or {}
+        unknown = sorted(set(bias) - set(candidate.bias))
+        if unknown:
+            raise SizingError(f"{candidate.name}: [bias] holds no {', '.join(unknown)}")
         for name, expression in candidate.bias.items():
+            if name in bias:
+                scope[name] = float(bias[name])
+                continue
             scope[name] = (candidate.supply_bias[name] if supply and name in candidate.supply_bias else expression)(scope)
         for name, expression in candidate.inputs.items():
             scope[name] = expression(scope)
@@ -273,6 +299,8 @@ class Point:
         if not current > 0:
             raise SizingError(f"{what}({size.name}, ...) at a current of {current!r} A; a device needs a positive current")
         try:
+            if self.below != 1:
+                return self.table.point(size.device, self.corner.name, size.total_width, size.length, current, below=self.below)
             return self.table.point(size.device, self.corner.name, size.total_width, size.length, current)
         except devices.TableError as error:
             raise SizingError(f"{what}({size.name}, {current:.3g}): {error}") from None
@@ -292,18 +320,34 @@ class Point:
 
     def squarer(self, number):
         """The scope of one squarer: each input named with the squarer's number, such as u3 or
-        sign3, is seen there without it, as u or sign."""
+        sign3, is seen there without it, as u or sign. A trim's factor on i4 is applied where i4 is
+        worked out, so every later name follows it."""
         if number not in self._squarers:
-            name = f"u{number}"
-            if name not in self.scope:
-                raise SizingError(f"the candidate has no input {name} for squarer {number}")
-            own = {key[:-len(str(number))]: self.scope[key] for key in self.candidate.inputs
-                   if key.endswith(str(number)) and key[:-len(str(number))].isidentifier()}
-            scope = dict(self.scope, **own)
-            for key, expression in self.candidate.squarer.items():
-                scope[key] = expression(scope)
-            self._squarers[number] = scope
+            self._squarers[number] = self._squarer_scope(number)
         return self._squarers[number]
+
+    def output(self, number):
+        """i4 of one squarer, without the names that follow it."""
+        if number in self._squarers:
+            return self._squarers[number]["i4"]
+        return self._squarer_scope(number, until="i4")["i4"]
+
+    def _squarer_scope(self, number, until=None):
+        name = f"u{number}"
+        if name not in self.scope:
+            raise SizingError(f"the candidate has no input {name} for squarer {number}")
+        if until is not None and until not in self.candidate.squarer:
+            raise SizingError(f"[squarer] defines no {until}")
+        own = {key[:-len(str(number))]: self.scope[key] for key in self.candidate.inputs
+               if key.endswith(str(number)) and key[:-len(str(number))].isidentifier()}
+        scope = dict(self.scope, **own)
+        for key, expression in self.candidate.squarer.items():
+            scope[key] = expression(scope)
+            if key == "i4":
+                scope[key] *= self.scale.get(number, 1.0)
+            if key == until:
+                break
+        return scope
 
     def each(self, entry):
         """(label, scope) for every squarer the entry names, or once for a global entry."""
@@ -451,6 +495,20 @@ def offset(candidate, table, corner):
 
 
 # TWO-PATH RESPONSE
+# Each path is a cascade of first-order lags, one a [[pole]] entry. An entry that others name as
+# inside closes a loop over them: its g/c is the loop's unity-gain frequency, and the loop passes
+# 1/(1 + s/wu * (1 + s/p1) * (1 + s/p2) ...), which falls to a plain lag when nothing is inside.
+
+@dataclasses.dataclass(frozen=True)
+class Lag:
+    name: str
+    frequency: float  # Hz, the pole, or the unity-gain frequency of the loop the entry closes
+    inside: tuple = ()  # Hz, the poles inside that loop
+
+    def __call__(self, frequency):
+        shape = math.prod(1 + 1j * frequency / pole for pole in self.inside)
+        return 1 / (1 + 1j * frequency / self.frequency * shape)
+
 
 @dataclasses.dataclass
 class Response:
@@ -459,8 +517,8 @@ class Response:
     gain: float  # low-frequency |H|
     bandwidth: float  # Hz, where |H| first falls 3 dB below its low-frequency value
     peaking: float  # dB, greatest rise above the low-frequency value
-    ratio: float  # slowest pole of the fast path over that of the other path
-    poles: dict  # squarer: poles in Hz
+    paths: dict  # squarer: its lags
+    gains: dict  # squarer: its low-frequency gain, negative for the path subtracted
 
 
 CASES = {  # input driven, other input, squarer on the sum, squarer on the driven input alone
@@ -471,17 +529,24 @@ CASES = {  # input driven, other input, squarer on the sum, squarer on the drive
 }
 
 
-def _poles(candidate, scope_of, number):
-    poles = []
+def _path(candidate, point, number):
+    """The lags of one squarer's path at a point: its own entries and the global ones."""
+    frequencies = {}
     for entry in candidate.poles:
         if entry.squarers and number not in entry.squarers:
             continue
-        scope = scope_of(number) if entry.squarers else scope_of(None)
+        scope = point.squarer(number) if entry.squarers else point.scope
         conductance, capacitance = entry.fields["g"](scope), entry.fields["c"](scope)
         if conductance <= 0 or capacitance <= 0:
             raise SizingError(f"pole {entry.name!r}: g and c must be positive")
-        poles.append(conductance / (2 * math.pi * capacitance))
-    return poles
+        frequencies[entry.name] = conductance / (2 * math.pi * capacitance)
+    lags = []
+    for entry in candidate.poles:
+        if entry.name in frequencies and "inside" not in entry.fields:
+            inside = tuple(frequencies[other.name] for other in candidate.poles
+                           if other.fields.get("inside") == entry.name and other.name in frequencies)
+            lags.append(Lag(entry.name, frequencies[entry.name], inside))
+    return lags
 
 
 def _slope(candidate, table, corner, number, ix, iy):
@@ -501,20 +566,19 @@ def _slope(candidate, table, corner, number, ix, iy):
 
 
 def response(candidate, table, corner, case):
+    """The response to one input, with the other held, as the difference of its two paths."""
+    if case not in CASES:
+        raise SizingError(f"unknown case {case!r}; known: {', '.join(CASES)}")
     driven, other, summed, alone = CASES[case]
     ix, iy = (0.0, other) if driven == "ix" else (other, 0.0)
     point = Point(candidate, table, corner, ix, iy)
-
-    def scope_of(number):
-        return point.scope if number is None else point.squarer(number)
-
     gains = {summed: _slope(candidate, table, corner, summed, ix, iy), alone: -_slope(candidate, table, corner, alone, ix, iy)}
-    poles = {number: _poles(candidate, scope_of, number) for number in gains}
-    if not poles[summed] or not poles[alone]:
+    paths = {number: _path(candidate, point, number) for number in gains}
+    if not paths[summed] or not paths[alone]:
         raise SizingError(f"{candidate.name}: no pole is given for squarer {summed} or {alone}")
 
     def h(frequency):
-        return sum(gain * math.prod(1 / (1 + 1j * frequency / pole) for pole in poles[number]) for number, gain in gains.items())
+        return sum(gain * math.prod(lag(frequency) for lag in paths[number]) for number, gain in gains.items())
 
     low = abs(h(SWEEP[0] / 10))
     if low == 0:
@@ -529,9 +593,189 @@ def response(candidate, table, corner, case):
             bandwidth = f1 * (f2 / f1) ** share
             break
     peaking = max(0.0, 20 * math.log10(max(ratios)))
-    slowest = {number: min(found) for number, found in poles.items()}
-    ratio = max(slowest.values()) / min(slowest.values())
-    return Response(case, corner.name, low, bandwidth, peaking, ratio, poles)
+    return Response(case, corner.name, low, bandwidth, peaking, paths, gains)
+
+
+# DISTORTION
+# One input is driven with a sine while the other is held. Each squarer's output follows its static
+# law at the instantaneous input and passes its path's lags, whose poles are worked out at the
+# instantaneous input too. The paths are integrated with a fixed step from rest at the first input,
+# and the harmonics are taken over the last whole periods.
+
+THD_FREQUENCY = 50e3  # Hz
+THD_HARMONICS = range(2, 10)
+THD_STEPS = 128  # steps a period
+THD_PERIODS = 6  # periods run, the last THD_KEPT of them analysed
+THD_KEPT = 2
+THD_LEVELS = 25  # input levels at which the poles are worked out, over the whole swing
+THD_BIASES = (160e-9, 240e-9)  # A, the reference's range, with the other input at -200 nA
+# At ib = 160 nA and the trims at 0, I4 of squarer 3 falls near 4 nA, under the table's lowest
+# current a square for the loop devices, so the devices are taken in weak inversion down to a tenth of it.
+THD_BELOW = 10
+MAX_PARTS = 10000  # parts of a step that a loop may take
+
+
+@dataclasses.dataclass
+class Distortion:
+    corner: str
+    case: str
+    ib: float  # A
+    code: int  # every trim code, or -1 with no trim
+    thd: float  # %
+    harmonics: list  # A, amplitude of the output at 1 to 9 times the drive frequency
+    ideal: float  # A, amplitude of the ideal product at this ib
+
+
+def trim_scale(candidate, point, corner, code):
+    """Factor on i4 of each trimmed squarer at a code, every trimmed squarer at the same code.
+
+    A gate-offset code puts (code - mid) steps on the gate of M1, which moves I4 as exp(dV/(n UT))
+    with n of M1 at the held input. A current code adds (code - mid) steps of I4."""
+    if not candidate.trim or code is None:
+        return {}
+    codes = 2 ** candidate.trim["bits"]
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < codes:
+        raise SizingError(f"trim code {code!r} is outside 0 to {codes - 1}")
+    step = candidate.trim["step"](point.scope)
+    scale = {}
+    for number in candidate.trim["squarers"]:
+        if candidate.trim["kind"] == "gate":
+            n = point._device(candidate.sizes[LOOP], point.squarer(number)["i1"], "trim").n
+            scale[number] = math.exp((code - codes // 2) * step / (n * corner.ut))
+        else:
+            scale[number] = 1 + (code - codes // 2) * step
+        if not scale[number] > 0:
+            raise SizingError(f"trim code {code} leaves squarer {number} no output")
+    return scale
+
+
+def _interpolated(levels, paths, level):
+    """The lags of a path at an input between the levels where they were worked out."""
+    position = (level - levels[0]) / (levels[-1] - levels[0]) * (len(levels) - 1)
+    index = min(max(int(position), 0), len(levels) - 2)
+    share = position - index
+    low, high = paths[index], paths[index + 1]
+    return [Lag(a.name, a.frequency + share * (b.frequency - a.frequency),
+                tuple(p + share * (q - p) for p, q in zip(a.inside, b.inside))) for a, b in zip(low, high)]
+
+
+def _lag_step(value, before, after, rate, step):
+    """A first-order lag over one step, exact for an input that moves linearly over it."""
+    decay = math.exp(-rate * step)
+    return after + (value - before) * decay - (after - before) * (1 - decay) / (rate * step)
+
+
+def _loop_step(states, before, after, rates_before, rates_after, step):
+    """A loop over one step by fourth-order Runge-Kutta, in as many parts as its fastest rate needs.
+
+    states holds the integrator's output and then each lag inside the loop. rates are in rad/s,
+    the loop's unity-gain frequency first."""
+    fastest = max(max(rates_before), max(rates_after))
+    parts = max(1, math.ceil(fastest * step / 0.5))
+    if parts > MAX_PARTS:
+        raise SizingError(f"a loop of {fastest / (2 * math.pi):.3g} Hz is too fast for a step of {step:.3g} s")
+    part = step / parts
+
+    def slope(values, time):
+        share = time / step
+        drive = before + share * (after - before)
+        rates = [r0 + share * (r1 - r0) for r0, r1 in zip(rates_before, rates_after)]
+        found = [rates[0] * (drive - values[-1])]
+        for index in range(1, len(values)):
+            found.append(rates[index] * (values[index - 1] - values[index]))
+        return found
+
+    for count in range(parts):
+        time = count * part
+        k1 = slope(states, time)
+        k2 = slope([x + part / 2 * k for x, k in zip(states, k1)], time + part / 2)
+        k3 = slope([x + part / 2 * k for x, k in zip(states, k2)], time + part / 2)
+        k4 = slope([x + part * k for x, k in zip(states, k3)], time + part)
+        states = [x + part / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(states, k1, k2, k3, k4)]
+    return states
+
+
+def _run_path(drive, lags, step):
+    """Samples of a path's output for the samples of its static output, one lag list a sample."""
+    signal = list(drive)
+    for index in range(len(lags[0])):
+        inside = len(lags[0][index].inside)
+        out = [signal[0]]
+        states = [signal[0]] * (inside + 1)
+        for n in range(1, len(signal)):
+            before, after = lags[n - 1][index], lags[n][index]
+            if not inside:
+                rate = math.pi * (before.frequency + after.frequency)  # 2 pi times the mean
+                out.append(_lag_step(out[-1], signal[n - 1], signal[n], rate, step))
+                continue
+            rates_before = [2 * math.pi * before.frequency, *(2 * math.pi * pole for pole in before.inside)]
+            rates_after = [2 * math.pi * after.frequency, *(2 * math.pi * pole for pole in after.inside)]
+            states = _loop_step(states, signal[n - 1], signal[n], rates_before, rates_after, step)
+            out.append(states[-1])
+        signal = out
+    return signal
+
+
+def harmonics(samples, steps, count=9):
+    """Amplitudes at 1 to count times the fundamental of samples that span whole periods of steps each."""
+    if not samples or len(samples) % steps:
+        raise SizingError(f"{len(samples)} samples are not whole periods of {steps}")
+    if any(not math.isfinite(value) for value in samples):
+        raise SizingError("the output is not finite")
+    found = []
+    for harmonic in range(1, count + 1):
+        total = sum(value * complex(math.cos(2 * math.pi * harmonic * n / steps), -math.sin(2 * math.pi * harmonic * n / steps))
+                    for n, value in enumerate(samples))
+        found.append(2 * abs(total) / len(samples))
+    return found
+
+
+def distortion(candidate, table, corner, driven="ix", other=FULL_INPUT, ib=None, code=None,
+               frequency=THD_FREQUENCY, amplitude=FULL_INPUT):
+    """THD of the output in %, with harmonics 2 to 9 over the fundamental, for a sine of the given
+    amplitude on one input, the other held, at a bias ib and with every trim at one code."""
+    if driven not in ("ix", "iy"):
+        raise SizingError(f"the driven input must be ix or iy, not {driven!r}")
+    if not (frequency > 0 and amplitude > 0):
+        raise SizingError(f"a drive of {amplitude!r} A at {frequency!r} Hz; both must be positive")
+    summed, alone = 3, (1 if driven == "ix" else 2)
+    bias = {"ib": ib} if ib is not None else {}
+
+    def inputs(level):
+        return (level, other) if driven == "ix" else (other, level)
+
+    held = Point(candidate, table, corner, *inputs(0.0), bias=bias, below=THD_BELOW)
+    scale = trim_scale(candidate, held, corner, code)
+    levels = [amplitude * (2 * k / (THD_LEVELS - 1) - 1) for k in range(THD_LEVELS)]
+    worked = []
+    for level in levels:
+        point = Point(candidate, table, corner, *inputs(level), bias=bias, scale=scale, below=THD_BELOW)
+        worked.append({number: _path(candidate, point, number) for number in (summed, alone)})
+    for number in (summed, alone):
+        if not worked[0][number]:
+            raise SizingError(f"{candidate.name}: no pole is given for squarer {number}")
+
+    phases = [amplitude * math.sin(2 * math.pi * n / THD_STEPS) for n in range(THD_STEPS)]
+    statics = {}
+    for level in set(phases):
+        point = Point(candidate, table, corner, *inputs(level), bias=bias, scale=scale, below=THD_BELOW)
+        statics[level] = {number: point.output(number) for number in (summed, alone)}
+    step = 1 / (frequency * THD_STEPS)
+    total = THD_STEPS * THD_PERIODS
+    output = [0.0] * total
+    for number, sign in ((summed, 1), (alone, -1)):
+        lags = [_interpolated(levels, [found[number] for found in worked], level) for level in phases]
+        drive = [statics[phases[n % THD_STEPS]][number] for n in range(total)]
+        path = _run_path(drive, [lags[n % THD_STEPS] for n in range(total)], step)
+        output = [value + sign * sample for value, sample in zip(output, path)]
+    found = harmonics(output[-THD_KEPT * THD_STEPS:], THD_STEPS)
+    if found[0] <= 0:
+        raise SizingError(f"{corner.name}: the output has no fundamental")
+    thd = 100 * math.sqrt(sum(found[k - 1] ** 2 for k in THD_HARMONICS)) / found[0]
+    other_name = "iy" if driven == "ix" else "ix"
+    case = f"{driven}, {other_name} = {other * 1e9:+.0f} nA"
+    return Distortion(corner.name, case, held.scope["ib"], -1 if code is None else code, thd, found,
+                      amplitude * abs(other) / (2 * held.scope["ib"]))
 
 
 # NOISE
@@ -560,6 +804,52 @@ def noise(candidate, table, corner, ix=0.0, iy=0.0):
     if not sources:
         raise SizingError(f"{candidate.name}: the candidate lists no noise source")
     return Noise(corner.name, (ix, iy), math.sqrt(sum(sources.values())), sources)
+
+
+# MIRROR LENGTHS
+# Every noise source of a size other than the loop devices is a mirror or a copy, whose length is
+# chosen so that its flicker noise at 10 kHz stays within its white noise.
+
+@dataclasses.dataclass
+class Length:
+    name: str
+    size: str
+    corner: str
+    current: float  # A, the greatest over zero and full input
+    needed: float  # um, or None when no length of the table suffices
+    drawn: float  # um
+    ratio: float  # flicker over white noise at the drawn length
+
+    @property
+    def short(self):
+        return self.needed is None or self.drawn < self.needed * (1 - devices.EDGE)
+
+
+def flicker_lengths(candidate, table, corner_list):
+    """For each noise entry on a size other than the loop devices, the shortest length of the table
+    that holds its flicker noise at 10 kHz within its white noise, at the corner where it is longest."""
+    found = []
+    for entry in candidate.noises:
+        if entry.fields["size"] == LOOP:
+            continue
+        size = candidate.sizes.get(entry.fields["size"])
+        if size is None:
+            raise SizingError(f"noise {entry.name!r}: {entry.fields['size']!r} is not a size of the candidate")
+        lengths = []
+        for corner in corner_list:
+            current = max(entry.fields["current"](scope) for ix, iy in ((0.0, 0.0), (FULL_INPUT, FULL_INPUT))
+                          for _, scope in Point(candidate, table, corner, ix, iy).each(entry))
+            if not current > 0:
+                raise SizingError(f"noise {entry.name!r}: a device needs a positive current, not {current!r} A")
+            try:
+                needed = table.flicker_length(size.device, corner.name, size.total_width, current)
+                drawn = table.point(size.device, corner.name, size.total_width, size.length, current)
+            except devices.TableError as error:
+                raise SizingError(f"noise {entry.name!r}: {error}") from None
+            lengths.append(Length(entry.name, size.name, corner.name, current, needed, size.length,
+                                  drawn.noise_flicker / drawn.noise_white))
+        found.append(worst(lengths, lambda item: math.inf if item.needed is None else item.needed))
+    return found
 
 
 # THE BOUND
@@ -721,7 +1011,8 @@ def worst(items, key):
     items = list(items)
     if not items:
         raise SizingError("nothing to pick a worst from")
-    return max(items, key=lambda item: (key(item), *(str(getattr(item, field, "")) for field in ("corner", "name", "case", "at", "ib"))))
+    fields = ("corner", "name", "case", "at", "ib", "code")
+    return max(items, key=lambda item: (key(item), *(str(getattr(item, field, "")) for field in fields)))
 
 
 @dataclasses.dataclass
@@ -746,8 +1037,19 @@ def _point(at):
     return f"Ix = {at[0] * 1e9:.0f} nA, Iy = {at[1] * 1e9:.0f} nA"
 
 
+def _distortion_figure(row, runs, low, high, limit):
+    loudest = worst(runs, lambda item: item.thd)
+    lines = []
+    for corner in sorted({item.corner for item in runs}):
+        own = worst((item for item in runs if item.corner == corner), lambda item: item.thd)
+        lines.append(f"{corner:8s} {own.thd:6.2f} % at {own.case}, ib = {own.ib * 1e9:.0f} nA, codes at {own.code}, "
+                     f"fundamental {own.harmonics[0] * 1e9:.1f} nA of the ideal {own.ideal * 1e9:.1f} nA")
+    return Figure(row, loudest.thd, "%", limit, judge(loudest.thd, low, high),
+                  f"{loudest.corner}, {loudest.case}, ib = {loudest.ib * 1e9:.0f} nA, codes at {loudest.code}", lines)
+
+
 def figures(candidate, table=None, corner_names=None):
-    """The six figures of a candidate, each judged against its row of the specification."""
+    """Every figure of a candidate, each judged against its row of the specification."""
     table = table or devices.load()
     rows = limits()
     every = corners()
@@ -812,7 +1114,7 @@ def figures(candidate, table=None, corner_names=None):
     responses = [response(candidate, table, corner, case) for corner in every.values() for case in cases]
     lines = [f"cases left out, for want of their squarers' inputs: {case}" for case in CASES if case not in cases]
     lines += [f"{item.corner:8s} {item.case:18s} gain {item.gain:.3f}  f-3dB {item.bandwidth / 1e6:8.3f} MHz  "
-             f"peaking {item.peaking:5.2f} dB  pole ratio {item.ratio:.2f}" for item in responses]
+              f"peaking {item.peaking:5.2f} dB" for item in responses]
     low, high = bounds("bandwidth")
     slowest = worst(responses, lambda item: -item.bandwidth)
     found.append(Figure("bandwidth", slowest.bandwidth / 1e6, "MHz", f"min {low}", judge(slowest.bandwidth / 1e6, low, high),
@@ -822,11 +1124,31 @@ def figures(candidate, table=None, corner_names=None):
     found.append(Figure("peaking", peaked.peaking, "dB", f"max {high}", judge(peaked.peaking, low, high),
                         f"{peaked.corner}, {peaked.case}", []))
 
+    # DISTORTION
+    # Every trim code at its middle, where the model finds them, and at both ends of its range.
+    if candidate.trim:
+        low, high = bounds("thd")
+        middle, top = 2 ** (candidate.trim["bits"] - 1), 2 ** candidate.trim["bits"] - 1
+        driven = [CASES[case][0] for case in cases if CASES[case][1] > 0]
+        runs = [distortion(candidate, table, corner, name, FULL_INPUT, code=code)
+                for corner in every.values() for name in driven for code in (middle, 0, top)]
+        found.append(_distortion_figure("thd", runs, low, high, f"max {high}"))
+        runs = [distortion(candidate, table, corner, name, -FULL_INPUT, ib=ib, code=code)
+                for corner in every.values() for name in driven for ib in THD_BIASES for code in (middle, 0, top)]
+        found.append(_distortion_figure("thd_ib", runs, low, high, f"max {high} (own row)"))
+
     # NOISE
     low, high = bounds("output_noise")
     densities = [noise(candidate, table, corner, ix, iy) for corner in every.values() for ix, iy in ((0.0, 0.0), (FULL_INPUT, FULL_INPUT))]
     loudest = worst(densities, lambda item: item.density)
     lines = [f"{name:40s} {math.sqrt(value) * 1e12:8.3f} pA/rtHz" for name, value in sorted(loudest.sources.items(), key=lambda item: -item[1])]
+    lengths = flicker_lengths(candidate, table, list(every.values()))
+    lines.append(f"mirror lengths for flicker within white noise at 10 kHz: {sum(item.short for item in lengths)} of "
+                 f"{len(lengths)} too short")
+    for item in lengths:
+        needed = "more than the table holds" if item.needed is None else f"{item.needed:g} um"
+        lines.append(f"{item.name:40s} {item.size:12s} L {item.drawn:g} um, needs {needed} at {item.current * 1e9:.0f} nA "
+                     f"({item.corner}), flicker {item.ratio:.2f} of white as drawn{'  SHORT' if item.short else ''}")
     found.append(Figure("output_noise", loudest.density * 1e12, "pA/rtHz", f"max {high} (stretch)",
                         judge(loudest.density * 1e12, low, high), f"{loudest.corner}, {_point(loudest.at)}", lines))
 
@@ -872,7 +1194,7 @@ def report(candidate, table=None, out=sys.stdout):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gauge_quad.sizing",
-                                     description="Supply, offset, stack, two-path response, noise and the bound of a candidate.")
+                                     description="Supply, offset, stack, two-path response, distortion, noise and the bound of a candidate.")
     parser.add_argument("candidate", help="a candidate TOML file, or the name of one in gauge_quad/candidates")
     args = parser.parse_args(argv)
     try:

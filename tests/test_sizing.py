@@ -7,17 +7,19 @@ import tomllib
 
 import pytest
 
-from gauge_quad import sizing
+from gauge_quad import devices, sizing
 from gauge_quad.sizing import SizingError
 
 from conftest import ROOT
 
 SMALL = ROOT / "tests/cases/sizing_small.toml"
 CHARGE = 1.602176634e-19
+BOLTZMANN_OVER_CHARGE = 1.380649e-23 / CHARGE
 SLOPE = {"pmos": 1.3, "nmos": 1.25}
 CGG_PER_AREA = 5e-15  # F/um^2
 SIGMA_VTH = 2e-3  # V of the fake kit at 1 um^2
 SIGMA_BETA = 0.01  # of the fake kit at 1 um^2
+FLICKER = 3.2e-11  # A^2/Hz um^2 / A^2 at 10 kHz, so that flicker meets white noise at 100 nA on 10 um^2
 
 
 # A FAKE DEVICE TABLE
@@ -39,17 +41,23 @@ class FakePoint:
 
 
 class FakeTable:
+    lengths = (0.5, 1, 2, 5, 10)
+
     def __init__(self, vdsat=0.1):
         self.vdsat = vdsat
         self.asked = []
+        self.ut = {name: corner.ut for name, corner in sizing.corners().items()}
 
-    def point(self, device, corner, w, l, current):
+    def point(self, device, corner, w, l, current, below=1.0):
         self.asked.append((device, corner, w, l, current))
-        ut = sizing.corners()[corner].ut
+        ut = self.ut[corner]
         n = SLOPE[device]
         vgs = 0.4 + n * ut * math.log(current / (1e-7 * w / l))
         return FakePoint(vgs, 0.4, current / (n * ut), 1 / (n * ut), n, CGG_PER_AREA * w * l, current / 10,
-                         self.vdsat, 2 * CHARGE * current, 0.0)
+                         self.vdsat, 2 * CHARGE * current, FLICKER * current ** 2 / (w * l))
+
+    def flicker_length(self, device, corner, w, current):
+        return next((length for length in self.lengths if FLICKER * current / (w * length) <= 2 * CHARGE), None)
 
 
 class FakeMismatch:
@@ -182,7 +190,7 @@ def test_equal_poles_give_the_pole_and_no_peaking(tmp_path):
     found = sizing.response(sizing.load(path), FakeTable(), tt(), "ix, iy = +200 nA")
     pole = 2 * math.sqrt(2) * 200e-9 / (1.3 * tt().ut) / (2 * math.pi * CGG_PER_AREA * 400)
     assert found.gain == pytest.approx(0.5, rel=1e-3)
-    assert found.poles[3][0] == pytest.approx(pole) and found.poles[1][0] == pytest.approx(pole)
+    assert found.paths[3][0].frequency == pytest.approx(pole) and found.paths[1][0].frequency == pytest.approx(pole)
     assert found.bandwidth == pytest.approx(pole, rel=0.01)
     assert found.peaking == pytest.approx(0, abs=1e-9)
 
@@ -193,7 +201,8 @@ def test_faster_sum_path_by_hand():
     ic, ib = 2 * math.sqrt(2) * 200e-9, 200e-9
     unit = 1 / (1.3 * tt().ut) / (2 * math.pi * CGG_PER_AREA * 400)
     fast, slow = (ic + 200e-9) * unit, ic * unit
-    assert found.poles[3][0] == pytest.approx(fast, rel=1e-3) and found.poles[1][0] == pytest.approx(slow, rel=1e-3)
+    assert found.paths[3][0].frequency == pytest.approx(fast, rel=1e-3)
+    assert found.paths[1][0].frequency == pytest.approx(slow, rel=1e-3)
 
     def ratio(frequency):
         h = (ic + 200e-9) / (2 * ib) / (1 + 1j * frequency / fast) - ic / (2 * ib) / (1 + 1j * frequency / slow)
@@ -204,7 +213,6 @@ def test_faster_sum_path_by_hand():
     bandwidth = next(frequency for frequency, value in zip(frequencies, ratios) if value < 1 / math.sqrt(2))
     assert found.bandwidth == pytest.approx(bandwidth, rel=0.002)
     assert found.peaking == pytest.approx(20 * math.log10(max(ratios)), abs=0.02)
-    assert found.ratio == pytest.approx(fast / slow, rel=1e-3)
 
 
 def test_fast_sum_path_peaks(tmp_path):
@@ -219,10 +227,217 @@ c = "20 * cgg(loop, i1)"
     assert found.peaking > 3
 
 
+def test_unknown_case_is_refused():
+    with pytest.raises(SizingError, match="unknown case"):
+        sizing.response(sizing.load(SMALL), FakeTable(), tt(), "iz, ix = +200 nA")
+
+
 def test_negative_other_input_swaps_the_gains():
     found = sizing.response(sizing.load(SMALL), FakeTable(), tt(), "iy, ix = -200 nA")
     assert found.gain == pytest.approx(0.5, rel=1e-3)
-    assert sorted(found.poles) == [2, 3]
+    assert sorted(found.paths) == [2, 3]
+
+
+NODE_A = '[[pole]]\nname = "node a"\nsquarers = [1, 2, 3]\ng = "gm(loop, i1)"\nc = "cgg(loop, i1)"'
+
+LOOP = '''
+[[pole]]
+name = "loop"
+squarers = [3]
+g = "2 * pi * 200e3"
+c = "1"
+
+[[pole]]
+name = "inside"
+squarers = [3]
+inside = "loop"
+g = "2 * pi * 500e3"
+c = "1"
+'''
+
+
+def test_lag_and_loop_by_hand():
+    assert sizing.Lag("pole", 1e5)(2e5) == pytest.approx(1 / (1 + 2j))
+    assert sizing.Lag("loop", 1e5, (3e5,))(2e5) == pytest.approx(1 / (1 + 2j * (1 + 2j / 3)))
+
+
+def test_loop_over_one_pole_by_hand(tmp_path):
+    # Squarer 3 closes a loop at 200 kHz over a pole of 500 kHz, which peaks where plain lags cannot.
+    path = variant(tmp_path, [(NODE_A, NODE_A.replace("[1, 2, 3]", "[1, 2]"))], append=LOOP)
+    found = sizing.response(sizing.load(path), FakeTable(), tt(), "ix, iy = +200 nA")
+    loop, = found.paths[3]
+    assert (loop.name, loop.frequency, loop.inside) == ("loop", pytest.approx(200e3), pytest.approx((500e3,)))
+    ic, ib = 2 * math.sqrt(2) * 200e-9, 200e-9
+    slow = ic / (1.3 * tt().ut) / (2 * math.pi * CGG_PER_AREA * 400)
+
+    def ratio(frequency):
+        s = 1j * frequency
+        h = (ic + 200e-9) / (2 * ib) / (1 + s / 200e3 * (1 + s / 500e3)) - ic / (2 * ib) / (1 + s / slow)
+        return abs(h) / 0.5
+
+    frequencies = [1e4 * 1.0005 ** n for n in range(30000)]
+    ratios = [ratio(frequency) for frequency in frequencies]
+    bandwidth = next(frequency for frequency, value in zip(frequencies, ratios) if value < 1 / math.sqrt(2))
+    assert found.bandwidth == pytest.approx(bandwidth, rel=0.002)
+    assert found.peaking == pytest.approx(20 * math.log10(max(ratios)), abs=0.02)
+    assert found.peaking > 1
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('inside = "loop"', 'inside = "elsewhere"', "inside must name another pole entry"),
+    ('inside = "loop"', 'inside = "inside"', "inside must name another pole entry"),
+    ('inside = "loop"', "inside = 3", "inside must name another pole entry"),
+    ('inside = "loop"\ng', 'inside = "node a"\ng', "squarers must be among those of the loop"),
+    ('name = "loop"\nsquarers = [3]', 'name = "outer"\nsquarers = [3]\ng = "1"\nc = "1"\n\n[[pole]]\n'
+     'name = "loop"\nsquarers = [3]\ninside = "outer"', "lies inside another loop"),
+])
+def test_garbled_loop(tmp_path, old, new, message):
+    path = variant(tmp_path, [(NODE_A, NODE_A.replace("[1, 2, 3]", "[1, 2]"))], append=LOOP.replace(old, new))
+    with pytest.raises(SizingError, match=message):
+        sizing.load(path)
+
+
+def test_well_is_taken_at_the_node_voltage_of_each_case(tmp_path, monkeypatch):
+    # Node a of squarer 3 sits at G + vsg(loop, u + IC), which the other input's sign moves.
+    asked = []
+    monkeypatch.setattr(sizing.devices, "well_capacitance", lambda area, perimeter, volts=0.0: asked.append(volts) or 1e-16 * area)
+    path = variant(tmp_path, [('i4 = "(u + ic)**2 / (4 * ib)"\n', 'i4 = "(u + ic)**2 / (4 * ib)"\na = "g + vsg(loop, i1)"\n'
+                               'well_a = "well(100, 40, a)"\n'), ('c = "cgg(loop, i1)"', 'c = "cgg(loop, i1) + well_a"')])
+    ic = 2 * math.sqrt(2) * 200e-9
+    for other in (200e-9, -200e-9):
+        asked.clear()
+        found = sizing.response(sizing.load(path), FakeTable(), tt(), f"ix, iy = {other * 1e9:+.0f} nA")
+        node = 0.25 + 0.4 + 1.3 * tt().ut * math.log((other + ic) / (1e-7 * 200 / 2))
+        assert any(volts == pytest.approx(node, abs=1e-6) for volts in asked), (node, asked)
+        pole = (other + ic) / (1.3 * tt().ut) / (2 * math.pi * (CGG_PER_AREA * 400 + 1e-16 * 100))
+        assert found.paths[3][0].frequency == pytest.approx(pole)
+
+
+# DISTORTION
+
+def one_pole(tmp_path, pole, step="0.2e-3"):
+    """The small candidate with one fixed pole in squarer 3's path and squarers 1 and 2 at once."""
+    fixed = (f'[[pole]]\nname = "node a"\nsquarers = [3]\ng = "2 * pi * {pole}"\nc = "1"\n\n'
+             '[[pole]]\nname = "at once"\nsquarers = [1, 2]\ng = "2 * pi * 1e15"\nc = "1"')
+    return variant(tmp_path, [(NODE_A, fixed), ('step = "0.2e-3"', f'step = "{step}"')])
+
+
+def thd_by_hand(pole, held=200e-9, ib=200e-9, scale=1.0, amplitude=200e-9, frequency=50e3):
+    """The ideal class-A law with squarer 3's output through one pole and squarer 1 at once, for
+    Ix = A sin(wt) and Iy held: (THD in %, fundamental, second harmonic)."""
+    ic = 2 * math.sqrt(2) * ib
+
+    def h(f):
+        return 1 / (1 + 1j * f / pole)
+
+    fundamental = amplitude / (2 * ib) * abs(scale * (held + ic) * h(frequency) - ic)
+    second = abs(scale * h(2 * frequency) - 1) * amplitude ** 2 / (8 * ib)
+    return 100 * second / fundamental, fundamental, second
+
+
+def test_distortion_of_one_pole_by_hand(tmp_path):
+    found = sizing.distortion(sizing.load(one_pole(tmp_path, 100e3)), FakeTable(), tt(), "ix", 200e-9)
+    thd, fundamental, second = thd_by_hand(100e3)
+    assert found.thd == pytest.approx(thd, rel=0.005)
+    assert found.harmonics[0] == pytest.approx(fundamental, rel=0.005)
+    assert found.harmonics[1] == pytest.approx(second, rel=0.005)
+    assert max(found.harmonics[2:]) < 1e-3 * fundamental
+    assert found.ideal == pytest.approx(100e-9)
+
+
+def test_distortion_at_another_bias_and_sign(tmp_path):
+    found = sizing.distortion(sizing.load(one_pole(tmp_path, 100e3)), FakeTable(), tt(), "ix", -200e-9, ib=160e-9)
+    assert found.thd == pytest.approx(thd_by_hand(100e3, held=-200e-9, ib=160e-9)[0], rel=0.005)
+    assert found.ib == 160e-9 and found.ideal == pytest.approx(125e-9)
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_distortion_with_the_trim_at_an_end(tmp_path, code):
+    # The small candidate trims squarer 3 alone, so a code at an end leaves its square term uncancelled.
+    found = sizing.distortion(sizing.load(one_pole(tmp_path, 100e3)), FakeTable(), tt(), "ix", 200e-9, code=code)
+    scale = math.exp((code - 16) * 0.2e-3 / (1.3 * tt().ut))
+    assert found.thd == pytest.approx(thd_by_hand(100e3, scale=scale)[0], rel=0.005)
+    assert found.code == code
+
+
+def test_trim_codes_scale_i4(tmp_path):
+    candidate = sizing.load(SMALL)
+    point = sizing.Point(candidate, FakeTable(), tt())
+    low, high = sizing.trim_scale(candidate, point, tt(), 0), sizing.trim_scale(candidate, point, tt(), 31)
+    assert sorted(low) == [3]
+    assert low[3] == pytest.approx(math.exp(-16 * 0.2e-3 / (1.3 * tt().ut)))
+    assert high[3] == pytest.approx(math.exp(15 * 0.2e-3 / (1.3 * tt().ut)))
+    scaled = sizing.Point(candidate, FakeTable(), tt(), scale=high)
+    pedestal = (2 * math.sqrt(2) * 200e-9) ** 2 / (4 * 200e-9)
+    assert scaled.squarer(3)["i4"] == pytest.approx(high[3] * pedestal) and scaled.output(1) == pytest.approx(pedestal)
+    current = variant(tmp_path, [('kind = "gate"', 'kind = "current"'), ('step = "0.2e-3"', 'step = "0.005"')])
+    assert sizing.trim_scale(sizing.load(current), point, tt(), 0)[3] == pytest.approx(1 - 16 * 0.005)
+    with pytest.raises(SizingError, match="outside 0 to 31"):
+        sizing.trim_scale(candidate, point, tt(), 32)
+
+
+def pole_for(target):
+    """The pole at which the hand THD at +200 nA is target %, by bisection."""
+    low, high = 1e4, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if thd_by_hand(middle)[0] > target else (low, middle)
+    return middle
+
+
+@pytest.mark.parametrize("target, met", [(3.03, False), (2.97, True)])
+def test_thd_row_just_either_side(tmp_path, target, met):
+    # A trim step of a nanovolt leaves every code alike, so the row sees the hand figure.
+    path = one_pole(tmp_path, pole_for(target), step="1e-9")
+    found = figure(sizing.figures(sizing.load(path), FakeTable()), "thd")
+    assert found.value == pytest.approx(target, rel=0.002)
+    assert found.met is met and found.limit == "max 3.0"
+
+
+def test_thd_ib_row_takes_the_worse_bias(tmp_path):
+    path = one_pole(tmp_path, 100e3, step="1e-9")
+    found = figure(sizing.figures(sizing.load(path), FakeTable()), "thd_ib")
+    hand = {ib: thd_by_hand(100e3, held=-200e-9, ib=ib)[0] for ib in (160e-9, 240e-9)}
+    assert hand[160e-9] != pytest.approx(hand[240e-9], rel=0.01)
+    worse = max(hand, key=hand.get)
+    assert found.value == pytest.approx(hand[worse], rel=0.005)
+    assert f"ib = {worse * 1e9:.0f} nA" in found.where
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_distortion_in_both_orders(order):
+    runs = [sizing.Distortion("tt", "ix, iy = +200 nA", 200e-9, 16, 1.2, [1e-7], 1e-7),
+            sizing.Distortion("ss_cold", "iy, ix = +200 nA", 200e-9, 0, 2.5, [1e-7], 1e-7),
+            sizing.Distortion("ff_hot", "ix, iy = +200 nA", 200e-9, 31, 0.7, [1e-7], 1e-7)][::order]
+    found = sizing._distortion_figure("thd", runs, None, 3.0, "max 3.0")
+    assert found.value == 2.5 and found.where.startswith("ss_cold, iy") and found.met
+    tied = [dataclasses.replace(run, thd=2.5) for run in runs]
+    assert sizing.worst(tied, lambda item: item.thd).corner == "tt"
+
+
+@pytest.mark.parametrize("call, message", [
+    (dict(driven="iz"), "must be ix or iy"),
+    (dict(code=32), "outside 0 to 31"),
+    (dict(code=-1), "outside 0 to 31"),
+    (dict(amplitude=0.0), "both must be positive"),
+    (dict(frequency=-5e4), "both must be positive"),
+])
+def test_distortion_refuses(call, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.distortion(sizing.load(SMALL), FakeTable(), tt(), **call)
+
+
+def test_distortion_of_a_law_that_breaks(tmp_path):
+    path = variant(tmp_path, [('i4 = "(u + ic)**2 / (4 * ib)"', 'i4 = "(u + ic)**2 / (4 * ib) / u"')])
+    with pytest.raises(SizingError, match="cannot be evaluated"):
+        sizing.distortion(sizing.load(path), FakeTable(), tt())
+
+
+@pytest.mark.parametrize("samples, message", [([1.0] * 100, "not whole periods"), ([], "not whole periods"),
+                                              ([1.0] * 127 + [math.nan], "not finite")])
+def test_harmonics_refuse(samples, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.harmonics(samples, 128)
 
 
 # NOISE
@@ -230,6 +445,88 @@ def test_negative_other_input_swaps_the_gains():
 def test_noise_is_shot_noise_of_the_source():
     found = sizing.noise(sizing.load(SMALL), FakeTable(), tt())
     assert found.density == pytest.approx(math.sqrt(2 * CHARGE * 2 * math.sqrt(2) * 200e-9))
+
+
+# MIRROR LENGTHS
+
+def flat_table(flicker):
+    """A device table of three lengths whose white noise is 2qI and whose flicker density is flat."""
+    lengths, densities = [1.0, 2.0, 5.0], [1e-10, 1e-6]
+    quantities = dict(vgs=0.3, vth=0.4, gm_id=25.0, n=1.3, cgg_per_area=5e-15, gds_id=0.05, vdsat=0.1,
+                      white_per_ampere=2 * CHARGE, noise_flicker_wl=flicker)
+    values = {name: [[value, value] for _ in lengths] for name, value in quantities.items()}
+    return devices.Table({("pmos", "tt"): (lengths, densities, values)}, "flat", {("pmos", "tt"): 27.0})
+
+
+@pytest.mark.parametrize("length, share, found", [(1, 0.999, 1), (1, 1.001, 2), (2, 1.001, 5), (5, 0.999, 5), (5, 1.001, None)])
+def test_flicker_length_just_either_side(length, share, found):
+    # Flicker K I^2/(W L) meets 2qI at I = 2q W L / K.
+    table = flat_table(FLICKER)
+    current = 2 * CHARGE * 10 * length / FLICKER * share
+    assert table.flicker_length("pmos", "tt", 10, current) == found
+
+
+def test_flicker_length_on_the_kit_table():
+    table = devices.load()
+    length = table.flicker_length("pmos", "tt", 4, 1.2e-6)
+    lengths = table.grids["pmos", "tt"][0]
+    here = table.point("pmos", "tt", 4, length, 1.2e-6)
+    shorter = table.point("pmos", "tt", 4, lengths[lengths.index(length) - 1], 1.2e-6)
+    assert here.noise_flicker <= here.noise_white and shorter.noise_flicker > shorter.noise_white
+
+
+@pytest.mark.parametrize("share, short", [(0.999, False), (1.001, True)])
+def test_mirror_length_check_just_either_side(tmp_path, share, short):
+    # The feed copy is 2/10 um twice, so flicker meets white noise at 10 um for 2q * 4 um * 10 um / K.
+    current = 2 * CHARGE * 4 * 10 / FLICKER * share
+    path = variant(tmp_path, [('[[noise]]\nname = "feed"\nsquarers = [3]\nsize = "copy"\ncurrent = "i1"',
+                               f'[[noise]]\nname = "feed"\nsquarers = [3]\nsize = "copy"\ncurrent = "{current!r}"')])
+    item, = sizing.flicker_lengths(sizing.load(path), FakeTable(), [tt()])
+    assert item.needed == (None if short else 10) and item.short is short
+    lines = figure(sizing.figures(sizing.load(path), FakeTable(), ["tt"]), "output_noise").lines
+    assert f"{int(short)} of 1 too short" in lines[-2] and lines[-1].endswith("SHORT") is short
+
+
+class ColdFlicker(FakeTable):
+    def flicker_length(self, device, corner, w, current):
+        return 5 if corner == "ss_cold" else 2
+
+
+@pytest.mark.parametrize("names", [["tt", "ss_cold"], ["ss_cold", "tt"]])
+def test_mirror_length_is_the_longest_over_the_corners(names):
+    every = sizing.corners()
+    item, = sizing.flicker_lengths(sizing.load(SMALL), ColdFlicker(), [every[name] for name in names])
+    assert (item.needed, item.corner) == (5, "ss_cold")
+
+
+@pytest.mark.parametrize("current, message", [("0 * i1", "positive current"), ("i1 / ghost", "ghost")])
+def test_mirror_length_of_a_garbled_current(tmp_path, current, message):
+    path = variant(tmp_path, [('[[noise]]\nname = "feed"\nsquarers = [3]\nsize = "copy"\ncurrent = "i1"',
+                               f'[[noise]]\nname = "feed"\nsquarers = [3]\nsize = "copy"\ncurrent = "{current}"')])
+    with pytest.raises(SizingError, match=message):
+        sizing.flicker_lengths(sizing.load(path), FakeTable(), [tt()])
+
+
+def test_mirror_lengths_leave_out_the_loop_devices(tmp_path):
+    path = variant(tmp_path, append='\n[[noise]]\nname = "M4"\nsquarers = [3]\nsize = "loop"\ncurrent = "i4"\ngain = "1"\n')
+    assert [item.name for item in sizing.flicker_lengths(sizing.load(path), FakeTable(), [tt()])] == ["feed"]
+
+
+def test_weak_inversion_under_the_table():
+    table = devices.load()
+    lengths, densities, _ = table.grids["pmos", "tt"]
+    lowest = densities[0] * 10 / lengths[1]
+    at = table.point("pmos", "tt", 10, lengths[1], lowest)
+    under = table.point("pmos", "tt", 10, lengths[1], lowest / 3, below=10)
+    ut = BOLTZMANN_OVER_CHARGE * (27 + 273.15)
+    assert under.gm == pytest.approx(at.gm / 3) and under.cgg == pytest.approx(at.cgg)
+    assert under.vgs == pytest.approx(at.vgs - at.n * ut * math.log(3))
+    with pytest.raises(devices.TableError, match="outside"):
+        table.point("pmos", "tt", 10, lengths[1], lowest / 3)
+    with pytest.raises(devices.TableError, match="outside"):
+        table.point("pmos", "tt", 10, lengths[1], lowest / 11, below=10)
+    with pytest.raises(devices.TableError, match="at least 1"):
+        table.point("pmos", "tt", 10, lengths[1], lowest, below=0.5)
 
 
 # BOUND
@@ -294,8 +591,9 @@ def test_report_names_every_row():
     out = io.StringIO()
     sizing.report(sizing.load(SMALL), FakeTable(), out)
     rows = [line.split()[0] for line in out.getvalue().splitlines()[1:] if not line.startswith(" ")]
-    assert rows == ["supply_current", "output_offset", "stack", "bandwidth", "peaking", "output_noise", "nonlinearity_mc",
-                    "ic_at_160na", "bound"]
+    assert rows == ["supply_current", "output_offset", "stack", "bandwidth", "peaking", "thd", "thd_ib", "output_noise",
+                    "nonlinearity_mc", "ic_at_160na", "bound"]
+    assert "mirror lengths for flicker" in out.getvalue() and "pole ratio" not in out.getvalue()
 
 
 def test_command_refuses_a_missing_candidate(tmp_path):
