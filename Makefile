@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 
 CELLS := mirror12 tlquad cascode12
 SCHEMATICS := squarer_a squarer_t multiplier  # netlists without a layout yet
-BENCHES := mirror mirror_mc quad quad_mc cascode cascode_mc dc dc_mc offset dc_ib
+BENCHES := mirror mirror_mc quad quad_mc cascode cascode_mc dc dc_mc offset dc_ib ac ac_inputs thd thd_ib noise
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 LIBRARY := $(wildcard gauge_quad/*.py)
 
@@ -31,7 +31,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(DRAWN:%=xschem/%.sym) $(DRAWN
 	$(XSCHEM) -o ../$(@D) $*.sch
 	@test -s $@
 
-build/netlist/tb/%.spice: xschem/tb/%.sch $(DRAWN:%=xschem/%.sym) $(DRAWN:%=xschem/%.sch) xschem/xschemrc
+build/netlist/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/tb/*.ctl) $(DRAWN:%=xschem/%.sym) $(DRAWN:%=xschem/%.sch) xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o ../$(@D) tb/$*.sch
 	@test -s $@

@@ -14,8 +14,15 @@ FIGURES = {
     "dc_mc": CODES + ["nonlinearity_untrimmed_pct", "nonlinearity_pct", "supply_current_ua"],
     "offset": CODES + ["offset_untrimmed_na", "offset_na"],
     "dc_ib": CODES + ["nonlinearity_pct", "supply_current_ua"],
+    "ac": CODES + ["case1_bandwidth_mhz", "case1_peaking_db", "bandwidth_mhz", "peaking_db"],
+    "ac_inputs": CODES + [f"case{k}_{name}" for k in range(1, 5) for name in ("bandwidth_mhz", "peaking_db")] + ["bandwidth_mhz", "peaking_db"],
+    "thd": CODES + ["case1_thd_pct", "case2_thd_pct", "thd_pct"],
+    "thd_ib": CODES + [f"case{k}_thd_pct" for k in range(1, 7)] + ["thd_pct"],
+    "noise": ["noise_zero_pa_rthz", "noise_full_pa_rthz", "noise_pa_rthz"],
 }
-FAILED = 1e6  # what a deck prints for a figure whose trim search failed
+FAILED = 1e6  # what a static bench prints for a figure whose trim search failed
+STATIC = ("dc", "dc_mc", "offset", "dc_ib")
+DYNAMIC = ("ac", "ac_inputs", "thd", "thd_ib")  # these leave a figure unprinted when their search fails
 
 
 def stand_in(**values):

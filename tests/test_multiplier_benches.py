@@ -3,8 +3,10 @@ import math
 import pytest
 
 import multiplier_runs
-from multiplier_runs import FAILED, FIGURES, MissingFigure, deck, errors, figures, run, simulate, stand_in
-from simulation import printed
+from multiplier_runs import DYNAMIC, FAILED, FIGURES, STATIC, MissingFigure, corner_deck, deck, errors, figures, run, simulate, stand_in
+from simulation import CASES, printed
+
+CHARGE = 1.602176634e-19
 
 IB = 200e-9
 STEP = 100e-6  # the stand-in's defaults
@@ -109,11 +111,27 @@ def test_error_beyond_the_range_saturates_and_fails(tmp_path, errors, end):
     assert found["nonlinearity_pct"] > 4.0
 
 
-@pytest.mark.parametrize("name", FIGURES)
+def judged(name):
+    return [figure for figure in FIGURES[name] if figure not in multiplier_runs.CODES and "untrimmed" not in figure]
+
+
+def poles(name):
+    """Poles that let an AC bench print its figures; the transient benches keep the stand-in's own."""
+    return dict(pole1=1e6, pole2=1e6, pole3=1e6) if name.startswith("ac") else {}
+
+
+@pytest.mark.parametrize("name", STATIC)
 def test_codes_without_effect_fail_every_figure(tmp_path, name):
     found = bench(name, tmp_path, step=0, e1=0.01)
-    judged = [figure for figure in FIGURES[name] if figure not in multiplier_runs.CODES and "untrimmed" not in figure]
-    assert {figure: found[figure] for figure in judged} == {figure: FAILED for figure in judged}
+    assert {figure: found[figure] for figure in judged(name)} == {figure: FAILED for figure in judged(name)}
+
+
+@pytest.mark.parametrize("name", DYNAMIC)
+def test_codes_without_effect_leave_no_figure(tmp_path, name):
+    output = simulate(deck(name, stand_in(step=0, e1=0.01, **poles(name))), tmp_path)
+    assert not errors(output)
+    assert figures(output, multiplier_runs.CODES)
+    assert all(printed(output, figure) == [] for figure in judged(name))
 
 
 def test_dead_trim_code_fails(tmp_path):
@@ -128,13 +146,16 @@ def test_output_not_finite_at_27c_fails(tmp_path):
     assert found["nonlinearity_pct"] == FAILED and found["supply_current_ua"] == FAILED
 
 
-@pytest.mark.parametrize("name", FIGURES)
+@pytest.mark.parametrize("name", STATIC + DYNAMIC)
 def test_search_sweep_that_does_not_run_fails(tmp_path, name):
-    text = deck(name, stand_in(), edit=lambda text: text.replace("dc Iy -200n 200n 400n", "dc Iz -200n 200n 400n"))
+    text = deck(name, stand_in(**poles(name)),
+                edit=lambda text: text.replace("dc Iy -200n 200n 400n", "dc Iz -200n 200n 400n"))
     output = simulate(text, tmp_path)
     assert errors(output)
-    judged = [figure for figure in FIGURES[name] if figure not in multiplier_runs.CODES and "untrimmed" not in figure]
-    assert figures(output, judged) == {figure: FAILED for figure in judged}
+    if name in STATIC:
+        assert figures(output, judged(name)) == {figure: FAILED for figure in judged(name)}
+    else:
+        assert all(printed(output, figure) == [] for figure in judged(name))
 
 
 @pytest.mark.parametrize("name", FIGURES)
@@ -212,3 +233,155 @@ def test_bias_bench_supply_with_the_codes_at_their_ends(tmp_path):
     # The draw grows by 1 nA a code step of each squarer, so every code at 31 draws the most.
     found = bench("dc_ib", tmp_path, ib=240e-9, drawx=-1.0, trimdraw=1e-9)
     assert found["supply_current_ua"] == pytest.approx(2 + 0.2 + 93e-3, rel=1e-6)
+
+
+# AC RESPONSE
+
+IC = 2 * math.sqrt(2) * IB
+FREQUENCIES = [1e3 * 10 ** (k / 2000) for k in range(12001)]  # 1 kHz to 1 GHz, 2000 points a decade
+
+
+def path_response(driven_pole, sum_pole, other, frequency, ib=IB):
+    """Iout over the driven input: squarer 3 through its pole less the driven input's squarer through its own."""
+    ic = 2 * math.sqrt(2) * ib
+    return (other + ic) / (2 * ib) / (1 + 1j * frequency / sum_pole) - ic / (2 * ib) / (1 + 1j * frequency / driven_pole)
+
+
+def hand_response(driven_pole, sum_pole, other):
+    """The -3 dB frequency in MHz and the peaking in dB of path_response on a fine grid."""
+    low = abs(path_response(driven_pole, sum_pole, other, 1e3))
+    ratios = [abs(path_response(driven_pole, sum_pole, other, frequency)) / low for frequency in FREQUENCIES]
+    falls = next(frequency for frequency, ratio in zip(FREQUENCIES, ratios) if ratio < 1 / math.sqrt(2))
+    return falls / 1e6, 20 * math.log10(max(ratios))
+
+
+@pytest.mark.parametrize("pole1, pole3", [(0.5e6, 1e6), (1e6, 0.5e6)], ids=["sum-faster", "sum-slower"])
+def test_ac_against_hand_value(tmp_path, pole1, pole3):
+    found = bench("ac", tmp_path, pole1=pole1, pole2=1e12, pole3=pole3)
+    bandwidth, peaking = hand_response(pole1, pole3, 200e-9)
+    assert found["bandwidth_mhz"] == pytest.approx(bandwidth, rel=0.01)
+    assert found["peaking_db"] == pytest.approx(peaking, abs=0.02)
+    assert found["case1_bandwidth_mhz"] == found["bandwidth_mhz"]
+
+
+def test_ac_peaking_follows_the_faster_path(tmp_path):
+    # With squarer 3 faster the response rises before it falls; with squarer 1 faster it does not.
+    rising = bench("ac", tmp_path, pole1=0.5e6, pole2=1e12, pole3=1e6)
+    falling = bench("ac", tmp_path, pole1=1e6, pole2=1e12, pole3=0.5e6)
+    assert rising["peaking_db"] > 3.0 and falling["peaking_db"] == 0.0
+
+
+# The four cases of ac_inputs: into ix with Iy at +200 nA and -200 nA, then into iy likewise.
+INPUT_CASES = [(1, 200e-9), (1, -200e-9), (2, 200e-9), (2, -200e-9)]
+
+
+@pytest.mark.parametrize("pole1, pole2", [(1e6, 3e6), (3e6, 1e6)], ids=["ix-slower", "iy-slower"])
+def test_ac_inputs_judges_the_worst_case(tmp_path, pole1, pole2):
+    poles = {1: pole1, 2: pole2}
+    found = bench("ac_inputs", tmp_path, pole1=pole1, pole2=pole2, pole3=2e6)
+    hand = [hand_response(poles[squarer], 2e6, other) for squarer, other in INPUT_CASES]
+    for number, (bandwidth, peaking) in enumerate(hand, 1):
+        assert found[f"case{number}_bandwidth_mhz"] == pytest.approx(bandwidth, rel=0.01)
+        assert found[f"case{number}_peaking_db"] == pytest.approx(peaking, abs=0.02)
+    assert found["bandwidth_mhz"] == pytest.approx(min(bandwidth for bandwidth, _ in hand), rel=0.01)
+    assert found["peaking_db"] == pytest.approx(max(peaking for _, peaking in hand), abs=0.02)
+    slowest = min(range(4), key=lambda index: hand[index][0])
+    assert INPUT_CASES[slowest][0] == (1 if pole1 < pole2 else 2)
+
+
+def test_response_that_never_falls_leaves_no_figure(tmp_path):
+    # Squarer 1 alone has no pole, so |H| rises from 0.5 to 1.41 and never falls 3 dB.
+    output = simulate(deck("ac", stand_in(pole1=1e12, pole2=1e12, pole3=1e6)), tmp_path)
+    assert not errors(output)
+    assert printed(output, "bandwidth_mhz") == [] and printed(output, "peaking_db") == []
+
+
+# HARMONIC DISTORTION
+
+def hand_thd(pole3, other, gain_driven=1.0, gain_sum=1.0, ib=IB, amplitude=200e-9, frequency=50e3):
+    """THD in percent of the class-A multiplier with one pole in squarer 3's path.
+
+    With the driven input at A sin(wt) and the other at Y, the square law leaves a fundamental of
+    A/(2 IB) |k3 H3(w) (Y + IC) - k1 IC| and a second harmonic of A^2/(8 IB) |k3 H3(2w) - k1|.
+    """
+    ic = 2 * math.sqrt(2) * ib
+
+    def lag(f):
+        return 1 / (1 + 1j * f / pole3)
+
+    fundamental = amplitude / (2 * ib) * abs(gain_sum * lag(frequency) * (other + ic) - gain_driven * ic)
+    second = amplitude ** 2 / (8 * ib) * abs(gain_sum * lag(2 * frequency) - gain_driven)
+    return 100 * second / fundamental
+
+
+@pytest.mark.parametrize("pole3", [100e3, 300e3])
+def test_thd_against_hand_value(tmp_path, pole3):
+    found = bench("thd", tmp_path, pole3=pole3)
+    expected = hand_thd(pole3, 200e-9)
+    assert 1 < expected < 20
+    assert found["case1_thd_pct"] == pytest.approx(expected, rel=0.01)
+    assert found["case2_thd_pct"] == pytest.approx(expected, rel=0.01)
+    assert found["thd_pct"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("pole1, pole2", [(100e3, 300e3), (300e3, 100e3)], ids=["ix-slower", "iy-slower"])
+def test_thd_judges_the_worst_input(tmp_path, pole1, pole2):
+    # The input whose squarer shares squarer 3's pole has two matched paths and no distortion.
+    found = bench("thd", tmp_path, pole1=pole1, pole2=pole2, pole3=300e3)
+    worse, better = ("case1_thd_pct", "case2_thd_pct") if pole1 < pole2 else ("case2_thd_pct", "case1_thd_pct")
+    assert found[worse] > 1.0 and found[better] < 0.01
+    assert found["thd_pct"] == found[worse]
+
+
+@pytest.mark.parametrize("ib", [160e-9, 240e-9])
+def test_thd_ib_with_codes_found_and_at_their_ends(tmp_path, ib):
+    # At the ends of the range squarers 1 and 2 keep their 4 % errors, which moves the THD by 2 % to 3 %.
+    errors = (0.04, -0.04, 0.0)
+    found = bench("thd_ib", tmp_path, ib=ib, pole3=100e3, e1=errors[0], e2=errors[1], e3=errors[2])
+    codes = codes_of(found)
+    assert codes == pytest.approx(hand_codes(errors, ib=ib), abs=1.0)
+    expected = []
+    for setting in (codes, [0] * 3, [31] * 3):
+        gain = gains(setting, errors, 27)
+        expected += [hand_thd(100e3, -200e-9, gain[0], gain[2], ib), hand_thd(100e3, -200e-9, gain[1], gain[2], ib)]
+    for number, value in enumerate(expected, 1):
+        assert found[f"case{number}_thd_pct"] == pytest.approx(value, rel=0.002)
+    assert found["thd_pct"] == pytest.approx(max(expected), rel=0.002)
+    assert abs(expected[3] - expected[1]) > 0.02 * expected[1]
+
+
+# NOISE
+
+MIRROR = CASES / "noise_mirror.spice"
+
+
+def test_noise_of_a_mirror_against_shot_noise(tmp_path):
+    # Each device of a 200 nA mirror adds 2 q I of shot noise, the diode's through a gain of one.
+    found = run("noise", corner_deck("noise", "tt", cell=MIRROR.read_text()), tmp_path, kit=True)
+    shot = math.sqrt(2 * 2 * CHARGE * 200e-9) * 1e12
+    assert shot == pytest.approx(0.358, abs=0.001)
+    assert 0.5 < found["noise_zero_pa_rthz"] / shot < 2
+    assert found["noise_pa_rthz"] == max(found["noise_zero_pa_rthz"], found["noise_full_pa_rthz"])
+
+
+def test_noiseless_cell_leaves_no_figure(tmp_path):
+    output = simulate(deck("noise", stand_in()), tmp_path)
+    assert not errors(output)
+    assert all(printed(output, figure) == [] for figure in FIGURES["noise"])
+
+
+def test_noise_without_an_ac_input_leaves_no_figure(tmp_path):
+    # ngspice aborts .noise with a warning alone when the input source has no AC value.
+    text = corner_deck("noise", "tt", cell=MIRROR.read_text(), edit=lambda text: text.replace("dc 0 ac 1", "dc 0"))
+    output = simulate(text, tmp_path, kit=True)
+    assert all(printed(output, figure) == [] for figure in FIGURES["noise"])
+
+
+@pytest.mark.parametrize("reference, share", [(100e-9, 1.0), (300e-9, -1.0)], ids=["rising", "falling"])
+def test_noise_is_the_greater_of_the_two_points(tmp_path, reference, share):
+    # The mirror carries its reference plus share times Ix, so 100 nA at one point and 300 nA at the other.
+    cell = MIRROR.read_text().replace("Iref gate vss 200n", f"Iref gate vss {reference}\nFshare gate vss Vix {share}")
+    found = run("noise", corner_deck("noise", "tt", cell=cell), tmp_path, kit=True)
+    louder, quieter = ("noise_full_pa_rthz", "noise_zero_pa_rthz") if share > 0 else ("noise_zero_pa_rthz", "noise_full_pa_rthz")
+    assert found[louder] > 1.3 * found[quieter]
+    assert found["noise_pa_rthz"] == found[louder]

@@ -59,3 +59,32 @@ def test_trim_residual_from_27_c_to_cold(estimate):
     ratio = (27 + 273.15) / (COLD + 273.15)
     estimated = beta * abs(1 - ratio)
     assert FACTOR[0] <= estimated / statistics.stdev(shifts) <= FACTOR[1], (estimated, statistics.stdev(shifts))
+
+
+# TWO-PATH RESPONSE AND NOISE
+# The model and the noise sum of gauge_quad.sizing against the ac_inputs and noise benches at tt.
+# The bounds catch a factor of 2 in bandwidth or noise, and a peaking put on the wrong sign.
+
+@pytest.fixture(scope="module")
+def response_at_tt():
+    return multiplier_runs.run("ac_inputs", multiplier_runs.corner_deck("ac_inputs", "tt"), kit=True)
+
+
+@pytest.mark.parametrize("number, case", [(1, "ix, iy = +200 nA"), (2, "ix, iy = -200 nA")], ids=["plus", "minus"])
+def test_two_path_model_against_ac(estimate, response_at_tt, number, case):
+    candidate, table = estimate
+    model = sizing.response(candidate, table, sizing.corners()["tt"], case)
+    bandwidth = response_at_tt[f"case{number}_bandwidth_mhz"] * 1e6
+    peaking = response_at_tt[f"case{number}_peaking_db"]
+    assert 0.7 <= model.bandwidth / bandwidth <= 1.4, (model.bandwidth, bandwidth)
+    assert model.peaking == pytest.approx(peaking, abs=1.0)
+    assert (model.peaking > 1.0) == (peaking > 1.0)
+
+
+def test_noise_estimate_against_noise_bench(estimate):
+    candidate, table = estimate
+    found = multiplier_runs.run("noise", multiplier_runs.corner_deck("noise", "tt"), kit=True)
+    tt = sizing.corners()["tt"]
+    for figure, point in (("noise_zero_pa_rthz", (0.0, 0.0)), ("noise_full_pa_rthz", (200e-9, 200e-9))):
+        model = sizing.noise(candidate, table, tt, *point).density * 1e12
+        assert 0.6 <= model / found[figure] <= 1.6, (figure, model, found[figure])
