@@ -9,7 +9,9 @@ BENCHES := mirror mirror_mc quad quad_mc cascode cascode_mc dc dc_mc offset dc_i
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 LIBRARY := $(wildcard gauge_quad/*.py)
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/tb/%.spice)
+STUDY := $(notdir $(wildcard xschem/study/*))  # attempts of the squarer study, each a whole multiplier
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/tb/%.spice) \
+	$(STUDY:%=build/netlist/study/%/multiplier.spice)
 DRAWN := $(CELLS) $(SCHEMATICS)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
@@ -34,6 +36,12 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(DRAWN:%=xschem/%.sym) $(DRAWN
 build/netlist/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/tb/*.ctl) $(DRAWN:%=xschem/%.sym) $(DRAWN:%=xschem/%.sch) xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o ../$(@D) tb/$*.sch
+	@test -s $@
+
+.SECONDEXPANSION:
+build/netlist/study/%/multiplier.spice: $$(wildcard xschem/study/%/*) $(DRAWN:%=xschem/%.sym) $(DRAWN:%=xschem/%.sch) xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -o ../$(@D) study/$*/multiplier.sch
 	@test -s $@
 
 build/gds/%.gds: layout/%.py $(LIBRARY)
