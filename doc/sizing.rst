@@ -20,7 +20,7 @@ Device table
 Every device figure comes from ``gauge_quad/devices.csv``, which ``python -m
 gauge_quad.characterise`` writes from the kit's PSP models in ngspice (50 runs, about 4 s). It
 holds sg13_lv_pmos and sg13_lv_nmos at the five corners, at L of 0.5, 1, 2, 5 and 10 um with one
-finger of W = 10 um, and at drain currents of 0.1 nA to 10 uA a square, with |VDS| = 0.6 V.
+finger of W = 10 um, and at drain currents of 0.1 nA to 10 uA a square, with \|VDS\| = 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ finger of W = 10 um, and at drain currents of 0.1 nA to 10 uA a square, with |VD
    * - gds_id
      - gds/Id at the operating point
    * - vdsat
-     - the |VDS| at which the current reaches 95 % of its value at 0.6 V
+     - the \|VDS\| at which the current reaches 95 % of its value at 0.6 V
    * - noise_white, noise_flicker_wl
      - white and 1/f parts fitted to the drain noise at low frequencies, the 1/f part given at
        10 kHz and scaled by Id^2/(W*L)
@@ -78,7 +78,8 @@ the ones that the supply row is budgeted at (``ib`` = 240 nA), ``[inputs]`` the 
 ``u1``, ``u2``, ``u3`` in terms of ``ix`` and ``iy``, ``[squarer]`` the quantities of one squarer in
 terms of its input ``u`` (``i4`` must be its output), and ``[sizes]`` the devices. Expressions may
 use the functions ``vgs``, ``vsg``, ``vth``, ``gm``, ``gms``, ``gm_id``, ``n``, ``cgg``, ``gds``,
-``vdsat`` of a size and a current, and ``well`` of an area and an edge. The entries are:
+``vdsat`` of a size and a current, and ``well`` of an area and an edge. The name ``drive`` holds
+the driven input's current in the distortion run and is zero everywhere else. The entries are:
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +99,9 @@ use the functions ``vgs``, ``vsg``, ``vth``, ``gm``, ``gms``, ``gm_id``, ``n``, 
        weight at the output
      - \|mean\| + 3 sigma at tt, ss_cold and ff_hot, against the row less 20 %
    * - ``[[pole]]``
-     - the conductance and capacitance of a signal node, and with ``inside`` the loop it lies in
+     - the conductance and capacitance of a signal node, with ``inside`` the loop it lies in, and
+       with ``carries`` whether the node carries the squarer's ``input`` or its ``output`` (the
+       default)
      - the two-path response for each input with the other at +200 nA and -200 nA, and the
        distortion
    * - ``[[noise]]``
@@ -126,7 +129,8 @@ for each global entry, which both paths share. An entry that others name with ``
 loop over them. Its g/c is then the loop's unity-gain frequency wu, and the loop passes
 1/(1 + s/wu (1 + s/p1)(1 + s/p2)), where p1 and p2 are the poles inside it. A loop with nothing
 inside is a plain lag. Note that poles inside a loop add no delay of first order, which the same
-poles as plain lags would.
+poles as plain lags would. The response is linear, so where a lag stands against the law does not
+change it.
 
 The poles are worked out at the operating point of each case, with the loop currents that the held
 input sets. The well of each loop device is taken at its own node voltage as reverse bias (M1 at a,
@@ -354,14 +358,24 @@ squarer 1's path, which the output mirror makes the slower, against the larger g
 Distortion
 ----------
 
-``distortion`` drives one input with 200 nA at 50 kHz while the other is held. Each squarer's
-output follows its static law at the instantaneous input and passes its path's lags, whose poles
-are worked out at 25 input levels over the swing and interpolated between them. A lag is stepped
-exactly for an input that moves linearly over the step, and a loop by fourth-order Runge-Kutta in
-as many parts as its fastest rate needs. The run takes 128 steps a period over six periods from
-rest at the first input, and THD = sqrt(A2^2 + ... + A9^2)/A1 is taken over the last two, with A1
-the output's own fundamental. The ideal product at the run's ``ib`` is printed beside it. Twice the
-steps, twice the periods or twice the levels move the figures by less than 1 %.
+``distortion`` drives one input with 200 nA at 50 kHz while the other is held, and runs both paths
+of the two-path model in time. A path runs the lags of the nodes that carry the squarer's input
+current first (``carries = "input"``), then the squarer's static law, and then the lags of the
+nodes that carry its output. The law and every pole are worked out at 25 input levels over the
+swing. The law is read between them by the parabola through the three nearest levels, and a pole by
+a straight line. A node's conductance is the gm of the device that passes the node's own current,
+so each pole is read at the current that the lag's output stands for at that instant, not at its
+input. A lag on the output finds its level back through the law, which must be monotonic over the
+swing. Such a lag distorts by itself, as a diode-connected node does, and the two paths do not
+cancel what one of them adds. The splitter's nodes carry IC plus the driven input, which a
+candidate names ``drive`` (zero everywhere outside this run, so the AC response is unchanged).
+
+A plain lag is stepped exactly for a fixed rate and an input that moves linearly over the step, at
+the mean of the rates before and after it. A loop is stepped by fourth-order Runge-Kutta in as many
+parts as its fastest rate needs, each state at the rate of its own value. The run takes 128 steps a
+period over six periods from rest, and THD = sqrt(A2^2 + ... + A9^2)/A1 is taken over the last two,
+with A1 the output's own fundamental. The ideal product at the run's ``ib`` is printed beside it.
+Twice the steps, twice the periods or twice the levels move the figures by less than 0.5 %.
 
 A gate-offset code c multiplies I4 of each trimmed squarer by exp((c - 16) step/(n UT)), with n of
 M1 at the held input and UT at the corner, and every name worked out from I4, such as node c and the
@@ -377,20 +391,136 @@ code at 16, where the model finds them, at 0 and at 31, each input driven, at ev
      - Estimate for the drawn multiplier
    * - ``thd``
      - ``ib`` = 200 nA, the other input at +200 nA
-     - 2.23 % at ff_hot, codes at 31 (1.44 % to 2.23 % over the corners and codes)
+     - 12.6 % at ff_hot, codes at 31 (8.5 % to 12.6 % over the corners and codes)
    * - ``thd_ib``
      - ``ib`` = 160 nA and 240 nA, the other input at -200 nA
-     - 18.6 % at ss_cold, 160 nA, codes at 0 (15.7 % to 18.6 % at 160 nA, 3.4 % to 6.0 % at 240 nA)
+     - 13.1 % at ff_hot, 160 nA, codes at 0 (7.6 % to 13.1 % at 160 nA, 3.0 % to 6.3 % at 240 nA)
 
-At 160 nA and codes at 0, squarer 3 runs I4 down to 4.1 nA and I1 down to 53 nA. There its node
-refc falls to 16 kHz and its loop crosses unity at 41 kHz with node c at 14 kHz inside it. This is
-finding T2, and the estimate puts it near 18 %. The fundamental at 50 kHz reads 1.25 times the ideal
-product at codes 16 and tt, because the response has risen by that much at 50 kHz on its way to the
-peak of 2.55 dB near 87 kHz. That gain error is not part of THD.
+Where the harmonics come from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first form of the estimate put every lag on I4 after the law, read each pole at the driven
+input and held the splitter's pole at IC. It gave 1.7 % at tt where the thd bench gives 10.3 %. We
+found the cause with scratch runs of the thd bench on the schematic (``corner_deck("thd", ...)`` of
+``tests/multiplier_runs.py`` on commit 5da10e2), with zero-volt sources in the drains of MO, M1 to
+M4 and MC1 of each squarer, of MX1C, MX3C and MOBC, and the node voltages saved. The runs that
+vary frequency or amplitude skip the trim search and hold every code at 16, which the search finds
+at tt. What they show at tt, 50 kHz:
+
+- The output's second harmonic (11.7 nA on a fundamental of 115 nA) is the difference of two of
+  about 29 nA, one in MO of squarer 3 and one in MOBC, the copy of squarers 1 and 2. They lie 23
+  degrees apart at 100 kHz, 16 degrees of it from the output mirror.
+- The input current of each squarer (the drain of MC1) already carries 10.4 nA of second harmonic
+  in squarer 1 and 8.6 nA in squarer 3, and the splitter's copies carry 5.1 nA. The refc diode
+  (23 pF of gate) and the splitter's diode xx (11 pF) each form a pole that follows their own
+  current. Squared, and weighted by the unequal gains of 1.91 and 1.41, this does not cancel.
+- The same lags as fixed poles give 6.4 % in the first form. Read at the driven input and put on
+  I4, their moving poles added a second harmonic that cancelled most of it.
+- THD rises with frequency and about linearly with amplitude, so the distortion is dynamic.
+- No node slews. d3 moves 25 mV at 50 kHz, which asks 42 nA of CC against the 800 nA of its sink.
+  The least loop current at tt is 196 nA (M4 of squarer 1). At ss_cold, 160 nA and codes
+  at 18, M4 of squarer 3 falls to 19 nA and M2 to 79 nA, which adds third and fourth harmonics of
+  2.4 nA and 3.1 nA.
+- Node g, which RG holds at about 2.2 Mohm, moves 19 mV at 50 kHz, as node c of squarer 2 shows.
+  Squarer 2, whose input is held, follows it with 5.1 nA of fundamental and 1.1 nA of second
+  harmonic. The model has no node g.
+
+Each stage of the estimate against the run, tt, Ix driven, Iy = +200 nA, codes at 16, amplitudes
+of the fundamental and the second harmonic in nA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Current
+     - Scratch run
+     - Estimate
+   * - splitter copy (MX1C), after the copy cascodes
+     - 190.7, 5.13
+     - 191.0, 4.84
+   * - input of squarer 1 (MC1), after node b
+     - 177.3, 10.38
+     - 173.3, 10.40
+   * - input of squarer 3 (MC1)
+     - 181.7, 8.59
+     - 178.8, 7.81
+   * - output of squarer 3 (MO)
+     - 338.5, 28.9
+     - 340.9, 29.2
+   * - squarers 1 and 2 after the output mirror (MOBC)
+     - 247.9, 29.9
+     - 243.8, 29.9
+   * - iout
+     - 115.1, 11.74
+     - 123.6, 13.20
+
+THD of the scratch runs against the estimate, at the codes that the bench finds (tt 16, ss_cold
+18, ff_hot 15, sf_hot 17, fs_cold 16) unless given:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - Scratch run (%)
+     - Estimate (%)
+     - First form (%)
+   * - ``thd``, tt
+     - 10.32
+     - 10.82
+     - 1.67
+   * - ``thd``, ss_cold, ff_hot, sf_hot, fs_cold
+     - 8.29, 10.98, 11.98, 8.48
+     - 8.57, 12.55, 12.30, 8.78
+     - 1.54, 2.15, 2.07, 1.46
+   * - tt at 5 kHz, 20 kHz, 100 kHz
+     - 1.07, 4.09, 11.03
+     - 0.75, 4.16, 11.81
+     - 0.39, 1.28, 1.96
+   * - tt, 100 nA instead of 200 nA
+     - 5.07
+     - 5.28
+     - 0.76
+   * - ``thd_ib``, ss_cold, 160 nA, codes 18, 0, 31
+     - 6.30, 7.60, 5.72
+     - 8.53, 10.12, 7.62
+     - 17.12, 18.60, 16.11
+   * - ``thd_ib``, ss_cold, 240 nA, codes 18, 0, 31
+     - 11.44, 9.64, 13.12
+     - 3.14, 3.27, 3.04
+     - 3.38, 3.38, 3.42
+   * - the same at vdd = 1.2 V, codes 18, 31
+     - 3.29, 2.73
+     - 3.14, 3.04
+     - 3.38, 3.42
+
+At 50 kHz the ``thd`` estimate holds within 1.15 of the runs at every corner, and the ``thd_ib``
+estimate at 160 nA within 1.4. At 160 nA the estimate puts more into the third and fourth harmonics
+than the run (4.1 nA and 4.7 nA against 2.4 nA and 3.1 nA at codes 18). At 5 kHz it reads 0.7 of
+the run, whose static law is not exactly the candidate's.
+
+At 160 nA and codes at 0, squarer 3 runs I4 down to 4.1 nA and I1 down to 53 nA in the model,
+where node refc falls to 16 kHz. This is finding T2. The estimate now puts it at 10 % to 13 % over
+the corners, against 18 % in the first form. The fundamental at 50 kHz reads 1.2 to 1.4 times the
+ideal product at ``ib`` = 200 nA, because the response rises towards its peak near 87 kHz. That
+gain error is not part of THD.
+
+At ss_cold and 240 nA the estimate reads a quarter of the run, and that is not a lag. At 5 kHz the
+run still gives 4.7 % (estimate 0.25 %), and with vdd alone raised from 1.08 V to 1.2 V it falls to
+2.7 % to 3.3 %, which the estimate matches. At 1.08 V node b of squarer 1 sits between 0.97 V and
+1.02 V, so MC2 and MB1 keep 61 mV to 111 mV and leave saturation. At 5 kHz M2 then carries 47 nA
+less than M1 and swings 0.89 of M1's swing. The candidate's law holds I2 = I1, and its b reads
+0.93 V there, mostly because g is held at 0.218 V where RG, fed 3/17 of IC, gives about 0.28 V at
+240 nA with the ss_cold sheet resistance. The two-path lag model cannot give this loss of
+headroom, and the stack row, judged at 200 nA, does not catch it either. The ``thd_ib`` estimate at
+240 nA is therefore low by a factor of about four at ss_cold, and the bench's figure stands there.
 
 ``tests/test_sizing.py`` holds the distortion of one pole in squarer 3's path against the closed form
-of the ideal law, |H3(2w) - 1| A^2/(8 IB) over A/(2 IB) |(Y + IC) H3(w) - IC| for Ix = A sin(wt)
-and Iy = Y, within 0.5 %.
+of the ideal law, \|H3(2w) - 1\| A^2/(8 IB) over A/(2 IB) \|(Y + IC) H3(w) - IC\| for Ix = A sin(wt)
+and Iy = Y, within 0.5 %. The same pole on the input gives \|H3(w)^2 - 1\| A^2/(8 IB). A shared lag
+whose pole follows its own current, p0 (1 + y/IC), gives a second harmonic of
+Y/(2 IB) A^2/(2 IC) \|H(w) (1 - H(w)) H(2w)\| to second order, which the test holds within 1 % at
+A = 20 nA. A pole read at the lag's input instead would lose the factor H(w).
 
 Mirror lengths
 --------------

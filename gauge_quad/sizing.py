@@ -1,5 +1,6 @@
 import argparse
 import ast
+import bisect
 import dataclasses
 import math
 import random
@@ -143,7 +144,7 @@ def _entries(raw, key, fields, optional=()):
         parsed = {}
         for field in list(fields) + [field for field in optional if field in item]:
             value = item[field]
-            parsed[field] = value if field in ("kind", "size", "reference", "source", "inside") else Expression.parse(value, f"{where}.{field}")
+            parsed[field] = value if field in ("kind", "size", "reference", "source", "inside", "carries") else Expression.parse(value, f"{where}.{field}")
         if any(entry.name == name for entry in found):
             raise SizingError(f"{where}: two {key} entries share the name {name!r}")
         found.append(Entry(name, parsed, tuple(squarers), count))
@@ -152,8 +153,11 @@ def _entries(raw, key, fields, optional=()):
 
 def _check_loops(poles):
     """A pole marked inside names the entry that closes its loop, which must be a pole of its own
-    squarers and not itself inside another loop."""
+    squarers, carry the same current and not itself lie inside another loop."""
     by_name = {entry.name: entry for entry in poles}
+    for entry in poles:
+        if entry.fields.get("carries", "output") not in CARRIES:
+            raise SizingError(f"pole {entry.name!r}: carries must be one of {', '.join(CARRIES)}, not {entry.fields['carries']!r}")
     for entry in poles:
         if "inside" not in entry.fields:
             continue
@@ -164,6 +168,8 @@ def _check_loops(poles):
             raise SizingError(f"pole {entry.name!r}: the loop {loop.name!r} lies inside another loop itself")
         if bool(entry.squarers) != bool(loop.squarers) or not set(entry.squarers) <= set(loop.squarers):
             raise SizingError(f"pole {entry.name!r}: its squarers must be among those of the loop {loop.name!r}")
+        if entry.fields.get("carries", "output") != loop.fields.get("carries", "output"):
+            raise SizingError(f"pole {entry.name!r}: it must carry the same current as the loop {loop.name!r}")
 
 
 def load(path):
@@ -212,7 +218,7 @@ def load(path):
         for field in ("size", "reference"):
             if field in term.fields and term.fields[field] not in sizes:
                 raise SizingError(f"offset {term.name!r}: {term.fields[field]!r} is not a size of the candidate")
-    taken = {"ix", "iy", "vdd", "ut", "temp", "pi", "u", "sqrt", "log", "exp", "abs", "min", "max", "well",
+    taken = {"ix", "iy", "drive", "vdd", "ut", "temp", "pi", "u", "sqrt", "log", "exp", "abs", "min", "max", "well",
              "vgs", "vsg", "vth", "gm", "gms", "gm_id", "n", "cgg", "gds", "vdsat"} | set(sizes)
     for section in ("bias", "supply_bias", "inputs", "squarer"):
         clash = sorted(set(raw.get(section, {})) & taken)
@@ -224,7 +230,7 @@ def load(path):
     candidate = Candidate(
         raw["name"], path, _ordered(raw["bias"], "bias"), _ordered(raw.get("supply_bias", {}), "supply_bias"),
         _ordered(raw["inputs"], "inputs"), _ordered(raw.get("squarer", {}), "squarer"), sizes, branches,
-        _entries(raw, "stack", ("need", "have")), offsets, _entries(raw, "pole", ("g", "c"), ("inside",)),
+        _entries(raw, "stack", ("need", "have")), offsets, _entries(raw, "pole", ("g", "c"), ("inside", "carries")),
         _entries(raw, "noise", ("size", "current", "gain")))
     _check_loops(candidate.poles)
     if "ib" not in candidate.bias:
@@ -269,12 +275,13 @@ def limits():
 class Point:
     """Every name of a candidate evaluated at one corner and one pair of inputs."""
 
-    def __init__(self, candidate, table, corner, ix=0.0, iy=0.0, supply=False, bias=None, scale=None, below=1.0):
+    def __init__(self, candidate, table, corner, ix=0.0, iy=0.0, supply=False, bias=None, scale=None, below=1.0, drive=0.0):
         self.candidate, self.table, self.corner = candidate, table, corner
         self.ix, self.iy = ix, iy
         self.scale = scale or {}  # squarer: factor on its i4, as a trim code sets it
         self.below = below  # how far under the table's lowest current a square a device may run
-        scope = {"ix": ix, "iy": iy, "vdd": corner.vdd, "ut": corner.ut, "temp": corner.temp, "pi": math.pi}
+        # drive is the driven input's current of a distortion run, and zero everywhere else
+        scope = {"ix": ix, "iy": iy, "drive": drive, "vdd": corner.vdd, "ut": corner.ut, "temp": corner.temp, "pi": math.pi}
         scope.update(self._functions())
         scope.update(candidate.sizes)
         # At the supply bias each name of [supply_bias] takes the place of its [bias] entry, and
@@ -499,11 +506,15 @@ def offset(candidate, table, corner):
 # inside closes a loop over them: its g/c is the loop's unity-gain frequency, and the loop passes
 # 1/(1 + s/wu * (1 + s/p1) * (1 + s/p2) ...), which falls to a plain lag when nothing is inside.
 
+CARRIES = ("input", "output")  # the current a pole's node carries: the squarer's input, or its i4
+
+
 @dataclasses.dataclass(frozen=True)
 class Lag:
     name: str
     frequency: float  # Hz, the pole, or the unity-gain frequency of the loop the entry closes
     inside: tuple = ()  # Hz, the poles inside that loop
+    carries: str = "output"
 
     def __call__(self, frequency):
         shape = math.prod(1 + 1j * frequency / pole for pole in self.inside)
@@ -545,7 +556,7 @@ def _path(candidate, point, number):
         if entry.name in frequencies and "inside" not in entry.fields:
             inside = tuple(frequencies[other.name] for other in candidate.poles
                            if other.fields.get("inside") == entry.name and other.name in frequencies)
-            lags.append(Lag(entry.name, frequencies[entry.name], inside))
+            lags.append(Lag(entry.name, frequencies[entry.name], inside, entry.fields.get("carries", "output")))
     return lags
 
 
@@ -597,17 +608,20 @@ def response(candidate, table, corner, case):
 
 
 # DISTORTION
-# One input is driven with a sine while the other is held. Each squarer's output follows its static
-# law at the instantaneous input and passes its path's lags, whose poles are worked out at the
-# instantaneous input too. The paths are integrated with a fixed step from rest at the first input,
-# and the harmonics are taken over the last whole periods.
+# One input is driven with a sine while the other is held. Each path runs the lags that carry the
+# squarer's input first, then its static law, then the lags that carry its output. A node's
+# conductance is the gm of the device that passes the node's own current, so the pole of each lag is
+# taken at the current that its output stands for at that instant, not at its input. Each lag then
+# distorts by itself, as a diode-connected node does, and the two paths do not cancel what one of
+# them adds. The paths are integrated with a fixed step from rest at the first input, and the
+# harmonics are taken over the last whole periods.
 
 THD_FREQUENCY = 50e3  # Hz
 THD_HARMONICS = range(2, 10)
 THD_STEPS = 128  # steps a period
 THD_PERIODS = 6  # periods run, the last THD_KEPT of them analysed
 THD_KEPT = 2
-THD_LEVELS = 25  # input levels at which the poles are worked out, over the whole swing
+THD_LEVELS = 25  # input levels at which the law and the poles are worked out, over the whole swing
 THD_BIASES = (160e-9, 240e-9)  # A, the reference's range, with the other input at -200 nA
 # At ib = 160 nA and the trims at 0, I4 of squarer 3 falls near 4 nA, under the table's lowest
 # current a square for the loop devices, so the devices are taken in weak inversion down to a tenth of it.
@@ -649,70 +663,116 @@ def trim_scale(candidate, point, corner, code):
     return scale
 
 
-def _interpolated(levels, paths, level):
-    """The lags of a path at an input between the levels where they were worked out."""
-    position = (level - levels[0]) / (levels[-1] - levels[0]) * (len(levels) - 1)
-    index = min(max(int(position), 0), len(levels) - 2)
-    share = position - index
-    low, high = paths[index], paths[index + 1]
-    return [Lag(a.name, a.frequency + share * (b.frequency - a.frequency),
-                tuple(p + share * (q - p) for p, q in zip(a.inside, b.inside))) for a, b in zip(low, high)]
+class _Rate:
+    """The rate of a lag in rad/s as a function of its output, from its pole at each input level.
+
+    The output of a lag that carries the input is a level. The output of one that carries i4 is
+    taken back to its level through the squarer's law (level_of)."""
+
+    def __init__(self, levels, frequencies, level_of=None):
+        self.first, self.spacing = levels[0], levels[1] - levels[0]
+        self.rates = [2 * math.pi * frequency for frequency in frequencies]
+        self.fastest = max(self.rates)
+        self.level_of = level_of
+
+    def __call__(self, value):
+        if self.level_of is not None:
+            value = self.level_of(value)
+        position = min(max((value - self.first) / self.spacing, 0.0), len(self.rates) - 1.0)
+        index = min(int(position), len(self.rates) - 2)
+        share = position - index
+        return self.rates[index] + share * (self.rates[index + 1] - self.rates[index])
+
+
+def _level_of(levels, outputs, number):
+    """The level at which a squarer's law gives an output, between the levels where it was worked out."""
+    rising = all(b > a for a, b in zip(outputs, outputs[1:]))
+    if not rising and not all(b < a for a, b in zip(outputs, outputs[1:])):
+        raise SizingError(f"the law of squarer {number} is not monotonic over the swing, so a lag on its output has no level")
+    keys, values = (outputs, levels) if rising else (outputs[::-1], levels[::-1])
+
+    def level(output):
+        index = min(max(bisect.bisect_right(keys, output) - 1, 0), len(keys) - 2)
+        share = (output - keys[index]) / (keys[index + 1] - keys[index])
+        return values[index] + share * (values[index + 1] - values[index])
+
+    return level
+
+
+def _law(levels, outputs, level):
+    """A squarer's output at any level, by the parabola through the three nearest levels worked out."""
+    spacing = levels[1] - levels[0]
+    index = min(max(round((level - levels[0]) / spacing), 1), len(levels) - 2)
+    x = (level - levels[index]) / spacing
+    low, middle, high = outputs[index - 1:index + 2]
+    return middle + x * (high - low) / 2 + x * x * (high - 2 * middle + low) / 2
 
 
 def _lag_step(value, before, after, rate, step):
-    """A first-order lag over one step, exact for an input that moves linearly over it."""
+    """A first-order lag over one step, exact for a fixed rate and an input that moves linearly over it."""
     decay = math.exp(-rate * step)
     return after + (value - before) * decay - (after - before) * (1 - decay) / (rate * step)
 
 
-def _loop_step(states, before, after, rates_before, rates_after, step):
-    """A loop over one step by fourth-order Runge-Kutta, in as many parts as its fastest rate needs.
+def _run_lag(signal, rates, step):
+    """Samples of one lag for the samples of its input. rates holds the entry's _Rate and, for a loop,
+    one for each lag inside it.
 
-    states holds the integrator's output and then each lag inside the loop. rates are in rad/s,
-    the loop's unity-gain frequency first."""
-    fastest = max(max(rates_before), max(rates_after))
+    A plain lag takes each step at the mean of the rates at its output before and after the step,
+    the second found by a first try at the first rate. A loop is taken by fourth-order Runge-Kutta in
+    as many parts as its fastest rate needs. Its states are the integrator's output and then each
+    lag inside it, each at the rate of its own value."""
+    if len(rates) == 1:
+        rate = rates[0]
+        out = [signal[0]]
+        for before, after in zip(signal, signal[1:]):
+            first = rate(out[-1])
+            trial = _lag_step(out[-1], before, after, first, step)
+            out.append(_lag_step(out[-1], before, after, (first + rate(trial)) / 2, step))
+        return out
+    fastest = max(rate.fastest for rate in rates)
     parts = max(1, math.ceil(fastest * step / 0.5))
     if parts > MAX_PARTS:
         raise SizingError(f"a loop of {fastest / (2 * math.pi):.3g} Hz is too fast for a step of {step:.3g} s")
     part = step / parts
+    states = [signal[0]] * len(rates)
+    out = [signal[0]]
+    for before, after in zip(signal, signal[1:]):
 
-    def slope(values, time):
-        share = time / step
-        drive = before + share * (after - before)
-        rates = [r0 + share * (r1 - r0) for r0, r1 in zip(rates_before, rates_after)]
-        found = [rates[0] * (drive - values[-1])]
-        for index in range(1, len(values)):
-            found.append(rates[index] * (values[index - 1] - values[index]))
-        return found
+        def slope(values, time):
+            drive = before + time / step * (after - before)
+            found = [rates[0](values[0]) * (drive - values[-1])]
+            for index in range(1, len(values)):
+                found.append(rates[index](values[index]) * (values[index - 1] - values[index]))
+            return found
 
-    for count in range(parts):
-        time = count * part
-        k1 = slope(states, time)
-        k2 = slope([x + part / 2 * k for x, k in zip(states, k1)], time + part / 2)
-        k3 = slope([x + part / 2 * k for x, k in zip(states, k2)], time + part / 2)
-        k4 = slope([x + part * k for x, k in zip(states, k3)], time + part)
-        states = [x + part / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(states, k1, k2, k3, k4)]
-    return states
+        for count in range(parts):
+            time = count * part
+            k1 = slope(states, time)
+            k2 = slope([x + part / 2 * k for x, k in zip(states, k1)], time + part / 2)
+            k3 = slope([x + part / 2 * k for x, k in zip(states, k2)], time + part / 2)
+            k4 = slope([x + part * k for x, k in zip(states, k3)], time + part)
+            states = [x + part / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(states, k1, k2, k3, k4)]
+        out.append(states[-1])
+    return out
 
 
-def _run_path(drive, lags, step):
-    """Samples of a path's output for the samples of its static output, one lag list a sample."""
+def _run_path(drive, levels, outputs, lags, number, step):
+    """Samples of a path's output for the samples of the driven input. outputs holds the squarer's
+    law at each level, and lags the path's lags at each level."""
+    on_output = any(lag.carries == "output" for lag in lags[0])
+    level_of = _level_of(levels, outputs, number) if on_output else None
     signal = list(drive)
-    for index in range(len(lags[0])):
-        inside = len(lags[0][index].inside)
-        out = [signal[0]]
-        states = [signal[0]] * (inside + 1)
-        for n in range(1, len(signal)):
-            before, after = lags[n - 1][index], lags[n][index]
-            if not inside:
-                rate = math.pi * (before.frequency + after.frequency)  # 2 pi times the mean
-                out.append(_lag_step(out[-1], signal[n - 1], signal[n], rate, step))
+    for carries in CARRIES:
+        if carries == "output":
+            signal = [_law(levels, outputs, level) for level in signal]
+        read = level_of if carries == "output" else None
+        for index, lag in enumerate(lags[0]):
+            if lag.carries != carries:
                 continue
-            rates_before = [2 * math.pi * before.frequency, *(2 * math.pi * pole for pole in before.inside)]
-            rates_after = [2 * math.pi * after.frequency, *(2 * math.pi * pole for pole in after.inside)]
-            states = _loop_step(states, signal[n - 1], signal[n], rates_before, rates_after, step)
-            out.append(states[-1])
-        signal = out
+            rates = [_Rate(levels, [found[index].frequency for found in lags], read)]
+            rates += [_Rate(levels, [found[index].inside[inner] for found in lags], read) for inner in range(len(lag.inside))]
+            signal = _run_lag(signal, rates, step)
     return signal
 
 
@@ -747,26 +807,21 @@ def distortion(candidate, table, corner, driven="ix", other=FULL_INPUT, ib=None,
     held = Point(candidate, table, corner, *inputs(0.0), bias=bias, below=THD_BELOW)
     scale = trim_scale(candidate, held, corner, code)
     levels = [amplitude * (2 * k / (THD_LEVELS - 1) - 1) for k in range(THD_LEVELS)]
-    worked = []
+    outputs, worked = {summed: [], alone: []}, {summed: [], alone: []}
     for level in levels:
-        point = Point(candidate, table, corner, *inputs(level), bias=bias, scale=scale, below=THD_BELOW)
-        worked.append({number: _path(candidate, point, number) for number in (summed, alone)})
+        point = Point(candidate, table, corner, *inputs(level), bias=bias, scale=scale, below=THD_BELOW, drive=level)
+        for number in (summed, alone):
+            outputs[number].append(point.output(number))
+            worked[number].append(_path(candidate, point, number))
     for number in (summed, alone):
-        if not worked[0][number]:
+        if not worked[number][0]:
             raise SizingError(f"{candidate.name}: no pole is given for squarer {number}")
 
-    phases = [amplitude * math.sin(2 * math.pi * n / THD_STEPS) for n in range(THD_STEPS)]
-    statics = {}
-    for level in set(phases):
-        point = Point(candidate, table, corner, *inputs(level), bias=bias, scale=scale, below=THD_BELOW)
-        statics[level] = {number: point.output(number) for number in (summed, alone)}
     step = 1 / (frequency * THD_STEPS)
-    total = THD_STEPS * THD_PERIODS
-    output = [0.0] * total
+    drive = [amplitude * math.sin(2 * math.pi * n / THD_STEPS) for n in range(THD_STEPS * THD_PERIODS)]
+    output = [0.0] * len(drive)
     for number, sign in ((summed, 1), (alone, -1)):
-        lags = [_interpolated(levels, [found[number] for found in worked], level) for level in phases]
-        drive = [statics[phases[n % THD_STEPS]][number] for n in range(total)]
-        path = _run_path(drive, [lags[n % THD_STEPS] for n in range(total)], step)
+        path = _run_path(drive, levels, outputs[number], worked[number], number, step)
         output = [value + sign * sample for value, sample in zip(output, path)]
     found = harmonics(output[-THD_KEPT * THD_STEPS:], THD_STEPS)
     if found[0] <= 0:

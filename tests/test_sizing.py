@@ -290,6 +290,9 @@ def test_loop_over_one_pole_by_hand(tmp_path):
     ('inside = "loop"\ng', 'inside = "node a"\ng', "squarers must be among those of the loop"),
     ('name = "loop"\nsquarers = [3]', 'name = "outer"\nsquarers = [3]\ng = "1"\nc = "1"\n\n[[pole]]\n'
      'name = "loop"\nsquarers = [3]\ninside = "outer"', "lies inside another loop"),
+    ('inside = "loop"', 'inside = "loop"\ncarries = "input"', "carry the same current as the loop"),
+    ('inside = "loop"', 'inside = "loop"\ncarries = "sideways"', "carries must be one of input, output"),
+    ('inside = "loop"', 'inside = "loop"\ncarries = 1', "carries must be one of input, output"),
 ])
 def test_garbled_loop(tmp_path, old, new, message):
     path = variant(tmp_path, [(NODE_A, NODE_A.replace("[1, 2, 3]", "[1, 2]"))], append=LOOP.replace(old, new))
@@ -315,9 +318,9 @@ def test_well_is_taken_at_the_node_voltage_of_each_case(tmp_path, monkeypatch):
 
 # DISTORTION
 
-def one_pole(tmp_path, pole, step="0.2e-3"):
+def one_pole(tmp_path, pole, step="0.2e-3", carries="output"):
     """The small candidate with one fixed pole in squarer 3's path and squarers 1 and 2 at once."""
-    fixed = (f'[[pole]]\nname = "node a"\nsquarers = [3]\ng = "2 * pi * {pole}"\nc = "1"\n\n'
+    fixed = (f'[[pole]]\nname = "node a"\nsquarers = [3]\ncarries = "{carries}"\ng = "2 * pi * {pole}"\nc = "1"\n\n'
              '[[pole]]\nname = "at once"\nsquarers = [1, 2]\ng = "2 * pi * 1e15"\nc = "1"')
     return variant(tmp_path, [(NODE_A, fixed), ('step = "0.2e-3"', f'step = "{step}"')])
 
@@ -358,6 +361,51 @@ def test_distortion_with_the_trim_at_an_end(tmp_path, code):
     scale = math.exp((code - 16) * 0.2e-3 / (1.3 * tt().ut))
     assert found.thd == pytest.approx(thd_by_hand(100e3, scale=scale)[0], rel=0.005)
     assert found.code == code
+
+
+def test_pole_on_the_input_acts_before_the_law(tmp_path):
+    # Squarer 3 squares its lagged input, so its square term passes H(w)^2 where a lag on i4 passes H(2w).
+    found = sizing.distortion(sizing.load(one_pole(tmp_path, 100e3, carries="input")), FakeTable(), tt(), "ix", 200e-9)
+    ic, ib, amplitude = 2 * math.sqrt(2) * 200e-9, 200e-9, 200e-9
+    h = 1 / (1 + 1j * 50e3 / 100e3)
+    assert found.harmonics[0] == pytest.approx(amplitude / (2 * ib) * abs((200e-9 + ic) * h - ic), rel=0.005)
+    assert found.harmonics[1] == pytest.approx(abs(h * h - 1) * amplitude ** 2 / (8 * ib), rel=0.005)
+    assert found.harmonics[1] != pytest.approx(thd_by_hand(100e3)[2], rel=0.05)
+
+
+COMPANDING = '''
+[[pole]]
+name = "splitter"
+carries = "input"
+g = "2 * pi * 100e3 * (ic + drive) / ic"
+c = "1"
+'''
+
+
+def test_companding_lag_by_hand(tmp_path):
+    # A shared lag whose pole follows its own output, p0 (1 + y/IC). To second order its harmonic is
+    # A^2/(2 IC) H(w) (1 - H(w)) H(2w), and the product passes y times Iy/(2 IB). A pole that followed
+    # the lag's input instead would lose the factor H(w).
+    path = variant(tmp_path, [(NODE_A, COMPANDING)])
+    ic, ib, amplitude = 2 * math.sqrt(2) * 200e-9, 200e-9, 20e-9
+    found = sizing.distortion(sizing.load(path), FakeTable(), tt(), "ix", 200e-9, amplitude=amplitude)
+
+    def h(frequency):
+        return 1 / (1 + 1j * frequency / 100e3)
+
+    gain = 200e-9 / (2 * ib)
+    second = gain * amplitude ** 2 / (2 * ic) * abs(h(50e3) * (1 - h(50e3)) * h(100e3))
+    assert found.harmonics[0] == pytest.approx(gain * amplitude * abs(h(50e3)), rel=0.002)
+    assert found.harmonics[1] == pytest.approx(second, rel=0.01)
+    assert found.harmonics[1] != pytest.approx(second / abs(h(50e3)), rel=0.05)
+    response = sizing.response(sizing.load(path), FakeTable(), tt(), "ix, iy = +200 nA")
+    assert response.paths[3][0].frequency == pytest.approx(100e3)
+
+
+def test_law_that_turns_back_under_a_lag_on_its_output(tmp_path):
+    path = variant(tmp_path, [('i4 = "(u + ic)**2 / (4 * ib)"', 'i4 = "(u + 100e-9)**2 / (4 * ib)"')])
+    with pytest.raises(SizingError, match="squarer 1 is not monotonic"):
+        sizing.distortion(sizing.load(path), FakeTable(), tt())
 
 
 def test_trim_codes_scale_i4(tmp_path):
@@ -606,6 +654,7 @@ def test_command_refuses_a_missing_candidate(tmp_path):
     (("[supply_bias]\nib = 240e-9\nic = \"2 * sqrt(2) * ib\"\n", ""), r"no \[supply_bias\]"),
     (("[supply_bias]\n", "[supply_bias]\nib_test = 1e-9\n"), "which \\[bias\\] does not hold"),
     (("g = 0.25", "vdd = 1.2"), "vdd, which the sizing"),
+    (("g = 0.25", "drive = 0"), "drive, which the sizing"),
     (("g = 0.25", "loop = 1"), "loop, which the sizing or a size"),
     (('ic = "2 * sqrt(2) * ib"\ng', 'ic = "2 * sqrt(2) * ib * 9**9**9"\ng'), "power"),
 ])
