@@ -93,10 +93,14 @@ corner. DRC and LVS are clean in both runs.
      - A 2 dB peaking row, a two-path model in ``sizing``, and the poles of the two paths matched
        within a ratio of 1.4 at every corner.
      - The ac bench at all five corners.
-     - Model covered. ``sizing`` evaluates both inputs with the other at +200 nA and -200 nA at
-       every corner and prints the pole ratio. Against the ac run of two comparison squarers at tt
-       it gives 170 kHz and 0.25 dB where the simulation gives 175 kHz and 0.07 dB
-       (``test_two_path_response_against_ac``). The ac bench of the multiplier is open.
+     - Model and bench built, and both rows are missed. The pole-ratio rule is withdrawn (T3).
+       ``sizing`` evaluates both inputs with the other at +200 nA and -200 nA at every corner, each
+       node's pole taken at the case's operating point. On the multiplier's schematic at tt it
+       gives 0.261 MHz and 2.55 dB with the other input at +200 nA, where ``ac_inputs`` reads
+       0.238 MHz and 2.26 dB, and 0.095 MHz and no peaking at -200 nA, where the bench reads
+       0.105 MHz and none (``test_two_path_model_against_ac``). The ``ac`` bench reads 0.222 MHz to
+       0.278 MHz and 2.07 dB to 2.72 dB over the five corners (``signoff run
+       signoff/multiplier.toml`` at commit 5da10e2), against 1 MHz and 2 dB.
    * - L2, stack headroom
      - B sits two source-gate voltages above G. A strong-inversion feed has no room at ss_cold and
        1.08 V, and a grounded G takes M4 out of saturation at ff_hot.
@@ -149,8 +153,15 @@ corner. DRC and LVS are clean in both runs.
        law rows are missed after extraction (3.14 % and 3.10 %, both at ss_cold). The noise estimate
        weights each source by its gain to the output and gives 1.96 pA/rtHz at 10 kHz against
        1.88 pA/rtHz from ``.noise`` of the comparison squarer (``test_noise_against_noise_analysis``).
-       The rest is open (the reference for the start-up and the load range, the multiplier for the
-       pedestal).
+       On the multiplier at tt it gives 3.69 pA/rtHz at zero input and 6.46 pA/rtHz at
+       Ix = Iy = 200 nA, where the ``noise`` bench reads 4.85 pA/rtHz and 8.27 pA/rtHz
+       (``test_noise_estimate_against_noise_bench``). ``sizing`` lists each mirror size against the
+       shortest length that holds its flicker noise at 10 kHz within its white noise
+       (``flicker_lengths``). MO and MF are drawn at 8 um where 10 um is needed at 1168 nA, with
+       flicker at 0.98 of white noise, and the stretch row reads 8.0 pA/rtHz to 8.3 pA/rtHz against
+       1 pA/rtHz, set by the white noise of some thirty branches. The multiplier's pedestal is
+       sourced into the output node ("Multiplier", section "Circuit"). The rest is open (the reference for
+       the start-up and the load range).
    * - O1, the noise bench reads zero
      - With ``iout`` held by an ideal source, ``.noise`` of that node reads exactly 0 and meets
        the 1 pA/sqrt(Hz) row. ngspice-45 refuses ``.noise`` on a current.
@@ -158,7 +169,11 @@ corner. DRC and LVS are clean in both runs.
      - The bench senses the load current through a 1 ohm current-controlled voltage source, and a
        figure of exactly zero fails.
      - The noise bench on a 200 nA PMOS mirror within a factor of 2 of the hand value.
-     - open (the squarer study)
+     - Covered. The ``noise`` bench senses the load current through a 1 ohm CCVS and prints no
+       figure when a density is zero or not finite. On a 200 nA PMOS mirror of W = 4 um and
+       L = 10 um at tt it reads 0.402 pA/rtHz, against 0.358 pA/rtHz of shot noise from its two
+       devices (``test_noise_of_a_mirror_against_shot_noise``). The noiseless stand-in and a noise
+       input without an AC value leave the figure unprinted.
    * - O2, the supply figure can pick the smallest draw
      - ngspice gives i(vdd) negative while the supply delivers current, so the greatest i(vdd)
        over the sweep is the smallest draw. A figure of -2.0 uA would pass where the worst point
@@ -182,8 +197,11 @@ corner. DRC and LVS are clean in both runs.
        calculation of one well.
      - Sizing part covered. ``sizing`` counts each loop well from the kit's diode parameters
        (``well``). One well of 730 um^2 and 132 um of edge gives 119 fF at zero bias, and an ngspice
-       run of the kit's diode agrees (``tests/test_devices.py``). The netlist with the well
-       capacitors and the ac run with and without them are open (the multiplier).
+       run of the kit's diode agrees (``tests/test_devices.py``). The two-path model now takes each
+       loop well at its node's voltage in each case. A scratch AC run of the multiplier's schematic
+       at tt with the model's wells added as capacitors moved the spec case from 0.238 MHz and
+       2.26 dB to 0.242 MHz and 2.49 dB ("Sizing", section "The drawn multiplier"). The netlist with the wells measured
+       from the layout is open, because the multiplier has no layout.
    * - O4, the held output sits above the squarer's output device
      - With G at 0.25 V node C sits near 0.53 V while the bench holds ``iout`` at 0.60 V, so M4
        would conduct backwards if its drain were the output.
@@ -210,7 +228,7 @@ corner. DRC and LVS are clean in both runs.
 Cases of the second review
 --------------------------
 
-The five cases concern the multiplier and the reference. The multiplier's schematic and its static
+The five cases concern the multiplier and the reference. The multiplier's schematic and its
 benches are built, the reference is not. We checked the
 arithmetic of each case on the ideal class-A squarer law and, for case 2, with the kit's resistor
 models. Every case is listed in ``signoff/pending`` under the row named below. The scripts and their
@@ -239,12 +257,14 @@ outputs are scratch work and are not kept in the repository.
    * - 4
      - An ac bench with one input in one quadrant
      - held
-     - ``multiplier:spec:bandwidth_both_inputs`` and ``multiplier:spec:peaking_both_inputs``
+     - ``multiplier:spec:bandwidth_both_inputs/schematic`` and
+       ``multiplier:spec:peaking_both_inputs/schematic``
    * - 5
      - IC at the low end of the reference's range
      - held
      - ``multiplier:spec:nonlinearity_ib_range/schematic``,
-       ``multiplier:spec:supply_current_240na/schematic`` and ``multiplier:spec:thd_ib_range``
+       ``multiplier:spec:supply_current_240na/schematic`` and
+       ``multiplier:spec:thd_ib_range/schematic``
 
 Case 1, nonlinearity over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -422,10 +442,13 @@ squarer 3 weighs 0.914 and squarer 1 weighs 1.414, so the faster path is now the
 squarer 3 slows down. The same two poles in that order give 5.8 dB of peaking. Matching the poles
 within 1.4 at one quadrant is therefore not enough.
 
-The multiplier is not built yet. The own rows in ``multiplier:spec:ac_iy`` drive each input with the
-other at +200 nA and at -200 nA and judge the worst bandwidth and peaking. The lever of a slow
-squarer 2 has to leave the squarer study, and "gauge-quad architecture" still lists it under "The
-bound".
+The own rows ``bandwidth_both_inputs`` and ``peaking_both_inputs`` run the ``ac_inputs`` bench,
+which drives each input with the other at +200 nA and at -200 nA and judges the worst bandwidth and
+peaking. On the multiplier's schematic the cases into ``ix`` and into ``iy`` read alike, because the
+squarers are drawn alike. The worst bandwidth is 0.097 MHz to 0.124 MHz, with the other input at
+-200 nA, and the worst peaking 2.07 dB to 2.72 dB, with the other input at +200 nA
+(``signoff run signoff/multiplier.toml`` at commit 5da10e2, five corners). The lever of a slow
+squarer 2 is withdrawn in "gauge-quad architecture".
 
 Case 5, IC at the low end of the reference's range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -466,9 +489,10 @@ outside the quad's rows at both ends of the range of ib (down to 4.3 nA at 160 n
 200 nA source, so only the cell in which the reference feeds the multiplier would see this, and that
 cell comes last.
 
-The multiplier is not built yet. The own rows in ``multiplier:spec:ib_range`` require IC above
-400 nA with margin at ib = 160 nA, and run dc and thd at ib = 160 nA and 240 nA with the other input
-at -200 nA. The squarer study must carry the same bound on the pedestal lever.
+The own rows ``nonlinearity_ib_range``, ``supply_current_240na`` and ``thd_ib_range`` run dc and
+thd at ib = 160 nA and 240 nA with the other input at -200 nA, and ``sizing`` holds IC above
+440 nA at 160 nA (``ic_at_160na``). The squarer study must carry the same bound on the pedestal
+lever.
 
 Review of the quad law
 ----------------------
@@ -620,9 +644,10 @@ says otherwise, and all of those tests pass on the commit that took in the revie
 Findings of the review of the trim change
 -----------------------------------------
 
-The review of the trim change (T1 to T5) led to gate-offset trims. The multiplier of
-``doc/multiplier.rst`` is the first built with them. T1 to T3 wait for the squarer study and the
-dynamic benches.
+The review of the trim change (T1 to T5) led to gate-offset trims. The multiplier ("Multiplier") is
+the first built with them. T1 waits for the squarer study. The dynamic figures below come from
+``signoff run signoff/multiplier.toml`` at commit 5da10e2 on the schematic at the five corners, and
+the estimates from ``python -m gauge_quad.sizing multiplier`` at commit 1a151f7.
 
 .. list-table::
    :header-rows: 1
@@ -631,6 +656,33 @@ dynamic benches.
    * - Finding
      - Fix
      - State
+   * - T2, THD at ``ib`` = 160 nA with the other input at -200 nA
+     - The IC margin is set from a THD run at 160 nA with the trims at the ends of their ranges,
+       and the class-AB squarer is kept as the alternative.
+     - Bench built, and the row is missed. ``thd_ib`` runs 160 nA and 240 nA with the other input
+       at -200 nA, with the codes found and with every code at 0 and at 31, and the own row
+       ``thd_ib_range`` reads 7.5 % to 11.1 % at 160 nA and 4.0 % to 13.1 % at 240 nA. A gate-offset
+       code moves a squarer's gain by at most about 8 %, so squarer 3's M4 falls to 19 nA at
+       ss_cold and 160 nA, not to the 0.25 nA of the current trims that the finding took. The worst
+       case is 240 nA at ss_cold, where the feeds of node b leave saturation at 1.08 V. The
+       distortion estimate of ``sizing`` gives 10.1 % to 13.1 % at 160 nA, 1.33 to 1.35 times the
+       bench at ss_cold, and misses the 240 nA case because it holds no headroom at b. The class-AB
+       alternative is attempt 1 of the squarer study.
+   * - T3, no fixed pole ratio holds at both signs
+     - The ratio rule is replaced by the two-path model at both inputs and both signs.
+     - Model and bench built, and the rows are missed. ``sizing`` no longer prints a pole ratio. Its
+       model puts each node's pole at the operating point of each of the four cases and gives
+       0.261 MHz and 2.55 dB at tt with the other input at +200 nA and 0.095 MHz with no peaking at
+       -200 nA, where ``ac_inputs`` reads 0.238 MHz and 2.26 dB, and 0.105 MHz with none
+       (``test_two_path_model_against_ac``). As the finding says, the schematic peaks at one sign
+       and is slowest at the other: 2.07 dB to 2.72 dB at +200 nA, 0.097 MHz to 0.124 MHz at
+       -200 nA, over the five corners.
+   * - S4 (case 4), AC into one input only
+     - The project's ``ac`` rows drive each input with the other at +200 nA and at -200 nA.
+     - Covered, and both rows are missed. ``ac_inputs`` runs the four cases at every corner and
+       judges the worst: ``bandwidth_both_inputs`` reads 0.097 MHz to 0.124 MHz and
+       ``peaking_both_inputs`` 2.07 dB to 2.72 dB. The static-squarer lever is withdrawn, and the
+       cases into ``iy`` read as those into ``ix``.
    * - T4, a source-resistor trim carries the loop current
      - Only a gate offset, in a lead with no DC current, is allowed.
      - Covered on the schematic. Each squarer's trim is an rppd resistor in the gate lead of M1
@@ -653,4 +705,8 @@ dynamic benches.
      - IC/IB of at least 2.75, and dc at 160 nA and 240 nA with the other input at -200 nA.
      - Covered, and the nonlinearity row is missed. IC is 17/6 IB, 453 nA at 160 nA
        (``ic_at_160na`` in ``sizing``). ``nonlinearity_ib_range`` reads 0.44 % to 6.1 % and
-       30.7 % at ss_cold and 240 nA. The thd part waits for the dynamic benches.
+       30.7 % at ss_cold and 240 nA.
+   * - S5 (case 5), thd part
+     - ``thd`` also at 160 nA and 240 nA with the other input at -200 nA.
+     - Covered, and the row is missed. The own row ``thd_ib_range`` reads 3.96 % (fs_cold, 240 nA)
+       to 13.1 % (ss_cold, 240 nA) over the five corners, with the codes found and at both ends.

@@ -88,14 +88,40 @@ Ix and Iy come from ideal current sources, and ``iout`` is held at vdd/2.
      - at a given ``ib`` (160 nA and 240 nA), the nonlinearity on the lines Ix = -200 nA and
        Iy = -200 nA against that ib's product, and the supply over the whole grid with the codes
        found and with every code at 0 and at 31
+   * - ``ac``
+     - the specification's case, AC into ``ix`` with Iy = 200 nA and Ix = 0, codes found, 50 fF on
+       each input. ``bandwidth_mhz`` is the first point 3 dB below the response at 1 kHz,
+       interpolated on a log scale from 40 points a decade up to 1 GHz. ``peaking_db`` is the
+       greatest rise above the response at 1 kHz.
+   * - ``ac_inputs``
+     - the same in four cases, AC into ``ix`` with Iy at +200 nA and -200 nA, then into ``iy`` with
+       Ix likewise. Each case is printed, and the worst bandwidth and the worst peaking are judged.
+   * - ``thd``
+     - 200 nA at 50 kHz into one input with the other at 200 nA DC, then with the inputs exchanged,
+       codes found, 50 fF on each input. Eight periods are run, and harmonics 1 to 9 are taken over
+       the last two on a 50 ns grid. ``thd_pct`` is the worse of the two cases, with harmonics 2 to 9
+       against the fundamental.
+   * - ``thd_ib``
+     - the same at a given ``ib`` with the other input at -200 nA, with the codes found and with
+       every code at 0 and at 31, six cases in all
+   * - ``noise``
+     - the output noise current at 10 kHz at Ix = Iy = 0 and at Ix = Iy = 200 nA, codes at 16.
+       ``.noise`` reads exactly zero on a node held by a source (finding O1), so the load current is
+       sensed through a current-controlled voltage source of 1 ohm. The greater of the two points is
+       judged.
 
 The trim search runs inside each deck. It reads the corner's temperature and supply from a first
 operating point, sets 27 C and 1.2 V, and measures the offset at (0, 0) and the slopes of Iout in Ix
 and in Iy at codes 16 and with each code moved by 8. It solves the 3 x 3 system, rounds and clamps
 the codes, takes one more step, tries each code one step either side, and keeps the best. Then it
 restores the corner and runs the sweep with the codes held. A singular system or a figure that is
-not finite prints the judged figure as 1e6, so the row fails. The search costs 24 dc analyses
-and about 30 s.
+not finite prints the judged figures of the static benches as 1e6, so their rows fail, and leaves
+the figures of ``ac``, ``ac_inputs``, ``thd`` and ``thd_ib`` unprinted, which fails them too
+because a minimum row would pass a large number. The search costs 24 dc analyses and about 30 s.
+It is held once in ``xschem/tb/trim_search.ctl``, and xschem writes it into each deck when it
+netlists the bench, as it does the case loops of ``response.ctl`` and ``harmonics.ctl``. The noise
+bench runs without the search, because the codes move the currents by a few percent and the
+corners carry no mismatch.
 
 Figures
 -------
@@ -146,6 +172,68 @@ The multiplier misses supply by nine times, as the sizing foresaw, and the trimm
 nonlinearity at the cold and hot corners. At those corners the sink of 4 IB works near its knee and
 each squarer's pedestal moves by several percent before any mismatch, which the trim, found at
 27 C, does not follow. The squarer study starts from these figures.
+
+Dynamic figures
+~~~~~~~~~~~~~~~
+
+The dynamic benches came with a later commit. Their figures come from
+``signoff run signoff/multiplier.toml`` at commit 5da10e2, on the schematic at the five corners,
+and the estimates from ``python -m gauge_quad.sizing multiplier`` at commit 1a151f7, whose
+two-path model takes each node's pole at the case's operating point ("Sizing", section "The drawn
+multiplier"). Its distortion estimate runs the lags that carry a squarer's input before the law and
+the rest after it, each pole following its own current ("Sizing", section "Distortion").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 26 18
+
+   * - Figure
+     - Estimate
+     - Schematic
+     - Row
+   * - bandwidth, AC into ``ix`` at Iy = +200 nA
+     - 0.227 MHz to 0.308 MHz (0.261 MHz at tt)
+     - 0.222 MHz to 0.278 MHz (0.238 MHz at tt)
+     - 1 MHz
+   * - peaking, same case
+     - 2.23 dB to 2.81 dB (2.55 dB at tt)
+     - 2.07 dB to 2.72 dB (2.26 dB at tt)
+     - 2 dB
+   * - bandwidth, worst of four cases
+     - 0.080 MHz to 0.118 MHz, other input at -200 nA
+     - 0.097 MHz to 0.124 MHz, other input at -200 nA
+     - 1 MHz (own row)
+   * - peaking, worst of four cases
+     - as the first case, none at -200 nA
+     - as the first case, none at -200 nA
+     - 2 dB (own row)
+   * - THD at 50 kHz, other input at +200 nA
+     - 8.58 % (ss_cold) to 12.58 % (ff_hot), 10.86 % at tt, worst with every code at 31
+     - 8.29 % (ss_cold) to 11.98 % (sf_hot), 10.32 % at tt
+     - 3 %
+   * - THD at ``ib`` = 160 nA and 240 nA, other input at -200 nA
+     - 10.1 % to 13.1 % at 160 nA; near 3.1 % at 240 nA, where the model misses the loss of
+       headroom at node b at ss_cold
+     - 3.96 % (fs_cold, 240 nA) to 13.1 % (ss_cold, 240 nA)
+     - 3 % (own row)
+   * - output noise at 10 kHz
+     - 3.69 pA/rtHz at zero input and 6.46 pA/rtHz at full input, tt
+     - 4.85 pA/rtHz and 8.27 pA/rtHz at tt, 8.04 pA/rtHz to 8.28 pA/rtHz over the corners
+     - 1 pA/rtHz (stretch)
+
+The cases into ``ix`` and into ``iy`` read alike, because the three squarers are drawn alike. With
+the other input at +200 nA squarer 3 carries 733 nA at zero input and is the faster of the two
+paths, so the response rises about 2.3 dB before it falls. At -200 nA squarer 3 carries 167 nA, is
+the slower path, and the response falls from about 0.1 MHz without peaking. No single pole ratio
+holds at both signs, as the review of the trim change found (T3).
+
+A scratch run of the thd bench with 5 kHz in place of 50 kHz gave 1.07 % at tt, so the distortion at 50 kHz
+comes from the two paths' unequal poles and not from the static law. At ss_cold and ``ib`` = 240 nA
+the feeds into node b of squarer 1 keep 61 mV to 111 mV and leave saturation, so that case reads
+13.1 % where the same run at 1.2 V reads 2.7 % to 3.3 % (scratch runs of the thd_ib bench at commit
+5da10e2, "Sizing", section "Distortion"). The noise is white, set by
+some thirty branches of 0.4 uA to 1.2 uA whose shot noise reaches the output with gains near one,
+so the stretch row would need far fewer and smaller branches.
 
 ``tests/test_multiplier_compare.py`` holds two estimates against runs of the schematic on twelve
 seeds at tt. The sigma of the nonlinearity over mismatch reads 0.63 % in the ``sizing`` draw
