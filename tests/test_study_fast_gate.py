@@ -1,0 +1,228 @@
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+NETLIST = ROOT / "build/netlist/study/fast_gate/multiplier.spice"
+FOLDER = ROOT / "xschem/study/fast_gate"
+GENERATOR = ROOT / "xschem/generator/study_fast_gate.py"
+KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+OWN_CELLS = {"multiplier", "fg_square", "mirror12"}
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+PINS = ["vdd", "vss", "ib", "ix", "iy"] + [f"t{k}_{bit}" for k in (1, 2, 3) for bit in range(5)] + ["iout"]
+LOOP = ("m1", "m2", "m3", "m4")
+FEEDS = {"mxa", "mxb", "mya", "myb", "mb1", "mf"}
+DUMMIES = {"mda", "mdb", "mdc"}
+
+
+def netlist():
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make netlists")
+    return NETLIST.read_text()
+
+
+def cells(text):
+    """Pins and elements of every .subckt, names in lower case, xschem's commented top cell included.
+
+    An element is (name, nodes, model, parameters), its model being the kit's or one of the own cells.
+    """
+    text = re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", text, flags=re.M)
+    found = {}
+    for match in re.finditer(r"^\.subckt (\S+)([^\n]*)\n(.*?)^\.ends", text, re.M | re.S):
+        elements = []
+        for line in match.group(3).splitlines():
+            if not line.strip() or line.startswith("*"):
+                continue
+            words = line.lower().split()
+            models = [index for index, word in enumerate(words) if word in KIT_MODELS | OWN_CELLS]
+            if not models:
+                elements.append((words[0], words[1:], None, {}))
+                continue
+            index = models[0]
+            parameters = dict(word.split("=", 1) for word in words[index + 1:] if "=" in word)
+            elements.append((words[0], words[1:index], words[index], parameters))
+        found[match.group(1).lower()] = (match.group(2).lower().split(), elements)
+    return found
+
+
+def squarer(design):
+    pins, elements = design["fg_square"]
+    return {name[1:]: (nodes, model) for name, nodes, model, parameters in elements}
+
+
+# CHECKS
+# Each returns the problems it finds, so that the cases below can show it failing.
+
+def loop_type_problems(design):
+    devices = squarer(design)
+    missing = [name for name in LOOP if name not in devices]
+    if missing:
+        return [f"no loop device {name}" for name in missing]
+    models = {devices[name][1] for name in LOOP}
+    problems = [f"{name} is {devices[name][1]}, not a MOS of the kit" for name in LOOP if devices[name][1] not in MOS]
+    if len(models) != 1:
+        problems.append(f"the quad mixes {', '.join(sorted(str(model) for model in models))}")
+    return problems
+
+
+def body_problems(design):
+    devices = squarer(design)
+    problems = []
+    for name in LOOP:
+        drain, gate, source, bulk = devices[name][0]
+        if bulk != source:
+            problems.append(f"{name} has its bulk on {bulk} and its source on {source}")
+    sources = [devices[name][0][2] for name in LOOP]
+    if sources[1] != sources[2] or len({sources[0], sources[1], sources[3]}) != 3:
+        problems.append(f"the loop's sources are {sources}, not a, b, b, c")
+    return problems
+
+
+def source_problems(design):
+    """Every element on a loop device's source must be a loop device, a PMOS feed from vdd or a dummy."""
+    devices = squarer(design)
+    sources = {devices[name][0][2] for name in LOOP}
+    problems = []
+    for name, (nodes, model) in devices.items():
+        touching = sources & set(nodes)
+        if not touching:
+            continue
+        if name in LOOP:
+            continue
+        if model != "sg13_lv_pmos":
+            problems.append(f"{name} ({model}) sits on the loop source {', '.join(sorted(touching))}")
+        elif name in FEEDS:
+            drain, gate, source, bulk = nodes
+            if not (source == bulk == "vdd" and drain in sources and gate not in sources):
+                problems.append(f"feed {name} is not a PMOS from vdd into a loop source")
+        elif name in DUMMIES:
+            if len(set(nodes)) != 1:
+                problems.append(f"dummy {name} has more than one net")
+        else:
+            problems.append(f"{name} sits on the loop source {', '.join(sorted(touching))}")
+    return problems
+
+
+def trim_pin_problems(design):
+    """Each of the fifteen trim pins must reach the gate of a MOS inside the squarer it is wired to."""
+    top_pins, top = design["multiplier"]
+    square_pins, inside = design["fg_square"]
+    gates = {nodes[1] for name, nodes, model, parameters in inside if model in MOS}
+    problems = []
+    for pin in PINS:
+        if not pin.startswith("t"):
+            continue
+        if pin not in top_pins:
+            problems.append(f"{pin} is not a pin of the cell")
+            continue
+        reached = False
+        for name, nodes, model, parameters in top:
+            if model == "fg_square" and pin in nodes:
+                inner = square_pins[nodes.index(pin)]
+                reached = reached or inner in gates
+        if not reached:
+            problems.append(f"{pin} reaches no gate")
+    return problems
+
+
+# THE DRAWN NETLIST
+
+@pytest.fixture(scope="module")
+def design():
+    return cells(netlist())
+
+
+def test_pins_follow_the_multiplier_symbol(design):
+    pins, elements = design["multiplier"]
+    symbol = (ROOT / "xschem/multiplier.sym").read_text()
+    assert pins == PINS == [pin.lower() for pin in re.findall(r"^B 5 .*\{name=(\S+)", symbol, re.M)]
+
+
+def test_squarer_pins_follow_its_symbol(design):
+    pins, elements = design["fg_square"]
+    symbol = (FOLDER / "fg_square.sym").read_text()
+    assert pins == [pin.lower() for pin in re.findall(r"^B 5 .*\{name=(\S+)", symbol, re.M)]
+
+
+def test_only_kit_devices_and_own_cells_without_multipliers(design):
+    for cell, (pins, elements) in design.items():
+        for name, nodes, model, parameters in elements:
+            assert name.startswith("x") and model is not None, f"{name} in {cell} is not a kit device or own cell"
+            if model in OWN_CELLS:
+                assert "m" not in parameters, f"{name} in {cell} repeats an own cell with m="
+
+
+def test_three_squarers(design):
+    pins, elements = design["multiplier"]
+    assert sum(model == "fg_square" for name, nodes, model, parameters in elements) == 3
+
+
+def test_every_loop_device_is_one_low_voltage_pmos_type(design):
+    assert loop_type_problems(design) == []
+    assert squarer(design)["m1"][1] == "sg13_lv_pmos"
+
+
+def test_every_loop_device_has_its_bulk_on_its_source(design):
+    assert body_problems(design) == []
+
+
+def test_loop_sources_hold_only_loop_devices_feeds_and_dummies(design):
+    assert source_problems(design) == []
+
+
+def test_fifteen_trim_pins_reach_a_gate(design):
+    assert trim_pin_problems(design) == []
+
+
+def test_trim_resistor_sits_in_the_gate_lead_of_m1(design):
+    devices = squarer(design)
+    resistors = [nodes for name, (nodes, model) in devices.items() if model == "rppd"]
+    assert len(resistors) == 1
+    plus, minus, body = resistors[0]
+    lead = minus if plus == "g" else plus
+    assert "g" in (plus, minus) and devices["m1"][0][1] == lead and devices["m4"][0][1] == "g"
+
+
+# CASES JUST PAST EACH CHECK
+
+def edited(text, pattern, replacement):
+    changed, count = re.subn(pattern, replacement, text, flags=re.M)
+    assert count == 1, pattern
+    return cells(changed)
+
+
+def test_an_nmos_in_the_quad_is_caught():
+    design = edited(netlist(), r"^(XM3 d3 c b b) sg13_lv_pmos", r"\1 sg13_lv_nmos")
+    assert any("mixes" in problem for problem in loop_type_problems(design))
+
+
+def test_a_loop_bulk_on_vdd_is_caught():
+    design = edited(netlist(), r"^XM4 vss g c c ", "XM4 vss g c vdd ")
+    assert body_problems(design) == ["m4 has its bulk on vdd and its source on c"]
+
+
+def test_a_source_resistor_is_caught():
+    text = re.sub(r"^XRT g gt vss rppd", "XRT c gt vss rppd", netlist(), count=1, flags=re.M)
+    assert "rt (rppd) sits on the loop source c" in source_problems(cells(text))
+
+
+def test_a_dac_branch_into_a_source_is_caught():
+    design = edited(netlist(), r"^XMPA0 gt ", "XMPA0 a ")
+    assert any(problem.startswith("mpa0") for problem in source_problems(design))
+
+
+def test_a_trim_pin_left_open_is_caught():
+    design = edited(netlist(), r"^(XS2 .*) t2_3 ", r"\1 t2_3x ")
+    assert trim_pin_problems(design) == ["t2_3 reaches no gate"]
+
+
+# GENERATOR
+
+def test_schematics_are_what_their_generator_writes(tmp_path):
+    result = subprocess.run([sys.executable, str(GENERATOR), str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    for name in ("multiplier.sch", "fg_square.sch", "fg_square.sym"):
+        assert (tmp_path / name).read_text() == (FOLDER / name).read_text(), name
