@@ -191,8 +191,8 @@ C {lab_pin.sym} 1220 300 2 0 {name=l58 lab=c}
 C {lab_pin.sym} 1220 270 2 0 {name=l59 lab=c}
 C {lab_pin.sym} 1220 330 2 0 {name=l60 lab=c}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MS1
-l=10u
-w=10u
+l=2u
+w=2u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -203,8 +203,8 @@ C {lab_pin.sym} 20 600 2 0 {name=l62 lab=vss}
 C {lab_pin.sym} 20 570 2 0 {name=l63 lab=d3}
 C {lab_pin.sym} 20 630 2 0 {name=l64 lab=s1a}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MS1A
-l=10u
-w=0.75u
+l=2u
+w=0.15u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -215,8 +215,8 @@ C {lab_pin.sym} 220 600 2 0 {name=l66 lab=vss}
 C {lab_pin.sym} 220 570 2 0 {name=l67 lab=s1a}
 C {lab_pin.sym} 220 630 2 0 {name=l68 lab=s1b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MS1B
-l=10u
-w=0.75u
+l=2u
+w=0.15u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -227,8 +227,8 @@ C {lab_pin.sym} 420 600 2 0 {name=l70 lab=vss}
 C {lab_pin.sym} 420 570 2 0 {name=l71 lab=s1b}
 C {lab_pin.sym} 420 630 2 0 {name=l72 lab=s1c}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MS1C
-l=10u
-w=0.75u
+l=2u
+w=0.15u
 ng=1
 m=4
 model=sg13_lv_nmos
