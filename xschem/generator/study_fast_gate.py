@@ -50,7 +50,7 @@ TRIM_SINK_BOTTOM = dict(w=10, l=2)
 SWITCH = dict(w=0.5, l=2)
 INV_P = dict(w=1, l=0.5)
 INV_N = dict(w=0.5, l=0.5)
-TRIM_L = 36  # um a segment of the trim resistor, about 600 kohm
+TRIM_L = 50  # um a segment of the trim resistor, about 830 kohm
 TRIM_B = 31
 GATE_L = 110  # um a segment of the G resistor, about 2.4 Mohm
 GATE_B = 41
@@ -72,7 +72,7 @@ def squarer():
     s.text("Class-A squarer of the fast_gate attempt at k = 1/4 of the baseline's currents, output k I4 sourced by MO.")
     s.text("MXA, MXB copy the input diode on in_a into a and b, MYA, MYB the one on in_b, so I1 = I2 = k (IC - u). MB1 adds 4 k IB into b,")
     s.text("and MS1 under d3 is a copy of the shared sink reference nd. MN closes the loop through MP and MF, so I4 = I1 I2 / I3.")
-    s.text("RT (rppd, about 600 kohm) feeds the gate of M1 from g, and the DAC drives (code - 16) units of IB/192 through it and nothing else.")
+    s.text("RT (rppd, about 830 kohm) feeds the gate of M1 from g, and the DAC drives (code - 16) units of IB/192 through it and nothing else.")
     s.text("The sources of M1 to M4 (a, b, c) hold only the loop devices, their feeds and their dummies, and every loop device sits in its own well.")
     # FEEDS
     s.row(0)
