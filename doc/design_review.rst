@@ -49,7 +49,9 @@ corner. DRC and LVS are clean in both runs.
        at zero input, budgeted at ``ib`` = 240 nA. On the comparison squarer it gives 8.79 uA at
        u = +400 nA against 8.73 uA from the dc sweep at tt (``test_supply_against_the_dc_sweep``).
        The class-A baseline draws 25.5 uA at Ix = Iy = +200 nA (29.1 uA at 240 nA). The study's
-       attempts are open (the squarer study).
+       three attempts sum 2.64 uA, 15.5 uA and 5.79 uA against 2.64 uA, 15.6 uA and 5.79 uA from
+       their dc sweeps at tt ("Squarer study"), and ``tests/test_study_compare.py`` holds the drawn
+       attempt's sum against its sweep. Only attempt 1 meets the row.
    * - B2, offset terms left out
      - About 20 terms of some 400 nA weight share the 8 nA budget, not four loop terms, and n*UT
        falls to 24 mV at ss_cold.
@@ -73,8 +75,14 @@ corner. DRC and LVS are clean in both runs.
      - Estimate covered. ``sizing`` gives the bound as the pole per uA of the heaviest loop device
        sized for an equal share of the budget: 0.59 MHz per uA for the comparison squarer (14
        random terms) and 0.15 MHz per uA for the baseline (53 terms), against the plan's
-       0.77 MHz per uA for 16 terms at the whole 8 nA (``test_bound_by_hand``). The attempts are open (the squarer
-       study).
+       0.77 MHz per uA for 16 terms at the whole 8 nA (``test_bound_by_hand``). The squarer study
+       ran three attempts with every row at the five corners ("Squarer study"). Attempt 3 breaks
+       the bound at tt: 1.46 MHz with its trimmed offset inside -6.8 nA to +5.8 nA over 40 samples,
+       on loops of 32 um^2 and 5.8 uA in all. At ss_cold and ff_hot it misses the offset (+27.1 nA,
+       -19.0 nA) on a drift measured without mismatch, and the bandwidth on a sink that leaves
+       saturation at ff_hot. Attempt 1 meets the supply (2.7 uA) and misses bandwidth 300 times,
+       attempt 2 misses bandwidth 7 to 32 times at 15.8 uA. Attempt 3 is drawn, and no row is given up
+       yet.
    * - B4, irrational IC
      - IC = 2*sqrt(2)*IB drawn as 14:5 leaves +8 nA at the output, which is the whole offset
        budget.
@@ -645,7 +653,7 @@ Findings of the review of the trim change
 -----------------------------------------
 
 The review of the trim change (T1 to T5) led to gate-offset trims. The multiplier ("Multiplier") is
-the first built with them. T1 waits for the squarer study. The dynamic figures below come from
+the first built with them. The dynamic figures below come from
 ``signoff run signoff/multiplier.toml`` at commit 5da10e2 on the schematic at the five corners, and
 the estimates from ``python -m gauge_quad.sizing multiplier`` at commit 1a151f7.
 
@@ -656,6 +664,17 @@ the estimates from ``python -m gauge_quad.sizing multiplier`` at commit 1a151f7.
    * - Finding
      - Fix
      - State
+   * - T1, current trims raise the poles 1.2 to 1.65 times, not nine
+     - The bound is restated with ``dc_mc`` as the matching row, and gate-offset trims are claimed
+       for the multiplier only once the squarer study shows them there.
+     - Run, and neither kind of trim holds the matching row. Attempts 2 and 3 of the squarer study
+       ran ``dc_mc`` and ``thd`` at the five corners. With current trims on loops of 2400 um^2
+       (attempt 2) the nonlinearity over mismatch reads 4.07 % at tt, 16.6 % at ss_cold and
+       11.3 % at ff_hot, and THD 12 % to 17 %. With gate-offset trims on loops of 32 um^2 (attempt
+       3) it reads 12.6 %, 23.9 % and 22.3 %, and THD 0.79 % to 9.1 %. Attempt 3's poles rose as
+       the plan said, and its trimmed offset holds at tt on loops 75 times smaller than attempt 2's,
+       but its nominal nonlinearity (5.2 % at tt, 13.2 % at ff_hot) already fails the row before any
+       mismatch, so the gate-offset lever is not yet shown on the whole multiplier.
    * - T2, THD at ``ib`` = 160 nA with the other input at -200 nA
      - The IC margin is set from a THD run at 160 nA with the trims at the ends of their ranges,
        and the class-AB squarer is kept as the alternative.

@@ -11,6 +11,11 @@ The schematics ``xschem/multiplier.sch``, ``xschem/squarer_t.sch`` and the symbo
 ``xschem/squarer_t.sym`` are written by ``xschem/generator/multiplier.py``, which holds every
 size. The layout is not drawn yet, so every row is judged on the schematic.
 
+The squarer study ("Squarer study") chose its attempt 3 over this baseline, and
+``signoff/multiplier.toml`` now judges the schematic of that attempt. This page stays the
+description of the baseline, which the study's table carries beside the attempts, and its benches
+and figures are those that every attempt ran.
+
 Pins
 ----
 

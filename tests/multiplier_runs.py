@@ -35,12 +35,14 @@ def stand_in(**values):
     return text
 
 
-def real_cell():
-    """The schematic netlist of the multiplier as a subcircuit, because xschem leaves its .subckt line commented."""
-    text, count = re.subn(r"^\*\*(\.subckt|\.ends)", r"\1", NETLIST.read_text(), flags=re.M)
+def real_cell(netlist=NETLIST):
+    """The schematic netlist of a multiplier as a subcircuit, because xschem leaves its .subckt line commented."""
+    if not netlist.is_file():
+        raise RuntimeError(f"{netlist} is missing: run make netlists")
+    text, count = re.subn(r"^\*\*(\.subckt|\.ends)", r"\1", netlist.read_text(), flags=re.M)
     header = re.search(r"^\.subckt multiplier (.*)$", text, re.M)
     if count != 2 or header is None or header.group(1).split() != PINS:
-        raise RuntimeError(f"{NETLIST} is not the multiplier cell with pins {' '.join(PINS)}")
+        raise RuntimeError(f"{netlist} is not the multiplier cell with pins {' '.join(PINS)}")
     return re.sub(r"^\.end\s*$", "", text, flags=re.M)
 
 

@@ -10,8 +10,7 @@ NETLIST = ROOT / "build/netlist/study/fast_gate/multiplier.spice"
 FOLDER = ROOT / "xschem/study/fast_gate"
 GENERATOR = ROOT / "xschem/generator/study_fast_gate.py"
 KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
-OWN_CELLS = {"multiplier", "fg_square", "fg_replica", "mirror12"}
-QUADS = ("fg_square", "fg_replica")
+OWN_CELLS = {"multiplier", "fg_square", "mirror12"}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 PINS = ["vdd", "vss", "ib", "ix", "iy"] + [f"t{k}_{bit}" for k in (1, 2, 3) for bit in range(5)] + ["iout"]
 LOOP = ("m1", "m2", "m3", "m4")
@@ -49,16 +48,16 @@ def cells(text):
     return found
 
 
-def squarer(design, cell="fg_square"):
-    pins, elements = design[cell]
+def squarer(design):
+    pins, elements = design["fg_square"]
     return {name[1:]: (nodes, model) for name, nodes, model, parameters in elements}
 
 
 # CHECKS
 # Each returns the problems it finds, so that the cases below can show it failing.
 
-def loop_type_problems(design, cell="fg_square"):
-    devices = squarer(design, cell)
+def loop_type_problems(design):
+    devices = squarer(design)
     missing = [name for name in LOOP if name not in devices]
     if missing:
         return [f"no loop device {name}" for name in missing]
@@ -69,8 +68,8 @@ def loop_type_problems(design, cell="fg_square"):
     return problems
 
 
-def body_problems(design, cell="fg_square"):
-    devices = squarer(design, cell)
+def body_problems(design):
+    devices = squarer(design)
     problems = []
     for name in LOOP:
         drain, gate, source, bulk = devices[name][0]
@@ -82,9 +81,9 @@ def body_problems(design, cell="fg_square"):
     return problems
 
 
-def source_problems(design, cell="fg_square"):
+def source_problems(design):
     """Every element on a loop device's source must be a loop device, a PMOS feed from vdd or a dummy."""
-    devices = squarer(design, cell)
+    devices = squarer(design)
     sources = {devices[name][0][2] for name in LOOP}
     problems = []
     for name, (nodes, model) in devices.items():
@@ -156,32 +155,22 @@ def test_only_kit_devices_and_own_cells_without_multipliers(design):
                 assert "m" not in parameters, f"{name} in {cell} repeats an own cell with m="
 
 
-def test_three_squarers_and_one_replica(design):
+def test_three_squarers(design):
     pins, elements = design["multiplier"]
     assert sum(model == "fg_square" for name, nodes, model, parameters in elements) == 3
-    assert sum(model == "fg_replica" for name, nodes, model, parameters in elements) == 1
 
 
-def test_replica_has_no_trim(design):
-    devices = squarer(design, "fg_replica")
-    assert not any(model == "rppd" for nodes, model in devices.values())
-    assert devices["m1"][0][1] == devices["m4"][0][1] == "g"
+def test_every_loop_device_is_one_low_voltage_pmos_type(design):
+    assert loop_type_problems(design) == []
+    assert squarer(design)["m1"][1] == "sg13_lv_pmos"
 
 
-@pytest.mark.parametrize("cell", QUADS)
-def test_every_loop_device_is_one_low_voltage_pmos_type(design, cell):
-    assert loop_type_problems(design, cell) == []
-    assert squarer(design, cell)["m1"][1] == "sg13_lv_pmos"
+def test_every_loop_device_has_its_bulk_on_its_source(design):
+    assert body_problems(design) == []
 
 
-@pytest.mark.parametrize("cell", QUADS)
-def test_every_loop_device_has_its_bulk_on_its_source(design, cell):
-    assert body_problems(design, cell) == []
-
-
-@pytest.mark.parametrize("cell", QUADS)
-def test_loop_sources_hold_only_loop_devices_feeds_and_dummies(design, cell):
-    assert source_problems(design, cell) == []
+def test_loop_sources_hold_only_loop_devices_feeds_and_dummies(design):
+    assert source_problems(design) == []
 
 
 def test_fifteen_trim_pins_reach_a_gate(design):
@@ -199,32 +188,20 @@ def test_trim_resistor_sits_in_the_gate_lead_of_m1(design):
 
 # CASES JUST PAST EACH CHECK
 
-def edited(text, pattern, replacement, cell=None):
-    """The design with one line changed, inside the named cell's .subckt when a cell is given."""
-    start, end = 0, len(text)
-    if cell is not None:
-        block = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
-        start, end = block.span()
-    changed, count = re.subn(pattern, replacement, text[start:end], flags=re.M)
+def edited(text, pattern, replacement):
+    changed, count = re.subn(pattern, replacement, text, flags=re.M)
     assert count == 1, pattern
-    return cells(text[:start] + changed + text[end:])
+    return cells(changed)
 
 
-@pytest.mark.parametrize("cell", QUADS)
-def test_an_nmos_in_the_quad_is_caught(cell):
-    design = edited(netlist(), r"^(XM3 d3 c b b) sg13_lv_pmos", r"\1 sg13_lv_nmos", cell)
-    assert any("mixes" in problem for problem in loop_type_problems(design, cell))
+def test_an_nmos_in_the_quad_is_caught():
+    design = edited(netlist(), r"^(XM3 d3 c b b) sg13_lv_pmos", r"\1 sg13_lv_nmos")
+    assert any("mixes" in problem for problem in loop_type_problems(design))
 
 
-@pytest.mark.parametrize("cell", QUADS)
-def test_a_loop_bulk_on_vdd_is_caught(cell):
-    design = edited(netlist(), r"^XM4 vss g c c ", "XM4 vss g c vdd ", cell)
-    assert body_problems(design, cell) == ["m4 has its bulk on vdd and its source on c"]
-
-
-def test_an_nmos_feed_into_the_replica_is_caught():
-    design = edited(netlist(), r"^XMXB b in vdd vdd sg13_lv_pmos", "XMXB b in vss vss sg13_lv_nmos", "fg_replica")
-    assert source_problems(design, "fg_replica") == ["mxb (sg13_lv_nmos) sits on the loop source b"]
+def test_a_loop_bulk_on_vdd_is_caught():
+    design = edited(netlist(), r"^XM4 vss g c c ", "XM4 vss g c vdd ")
+    assert body_problems(design) == ["m4 has its bulk on vdd and its source on c"]
 
 
 def test_a_source_resistor_is_caught():
@@ -247,5 +224,5 @@ def test_a_trim_pin_left_open_is_caught():
 def test_schematics_are_what_their_generator_writes(tmp_path):
     result = subprocess.run([sys.executable, str(GENERATOR), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    for name in ("multiplier.sch", "fg_square.sch", "fg_square.sym", "fg_replica.sch", "fg_replica.sym"):
+    for name in ("multiplier.sch", "fg_square.sch", "fg_square.sym"):
         assert (tmp_path / name).read_text() == (FOLDER / name).read_text(), name

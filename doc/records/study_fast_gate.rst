@@ -8,7 +8,11 @@ gone. It was drawn twice. The first drawing missed every row at its worst corner
 nonlinearity at the corners came from systematic drift. The second drawing takes its pedestal from a
 replica squarer at zero input and keeps its copies saturated at ff_hot. That removes the drift at zero
 input and brings THD under its row, but its larger mismatch leaves the offset further out than in the
-first drawing, and it still misses supply, bandwidth, noise and every nonlinearity row at ss_cold. Its record stands for the attempt in any row's out_of_reach list.
+first drawing, and it still misses supply, bandwidth, noise and every nonlinearity row at ss_cold.
+Because the offset row must stay in reach, the first drawing (commit f9c133c) is the one in the tree
+and the one ``signoff/multiplier.toml`` judges. The second is kept in git history at commit 3d66641,
+and its figures stay in this record and in the study's table. The record stands for the attempt in
+any row's out_of_reach list.
 
 First drawing (commit f9c133c)
 ------------------------------

@@ -4,8 +4,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sheet import HEADER, Sheet  # noqa: E402
 
-# Writes xschem/study/fast_gate/multiplier.sch, fg_square.sch, fg_replica.sch and their symbols; edit the
-# sizes here, not the schematics.
+# Writes xschem/study/fast_gate/multiplier.sch, fg_square.sch and fg_square.sym; edit the sizes here,
+# not the schematics.
 OUT = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parent.parent / "study/fast_gate")
 FOLDER = "study/fast_gate"
 
@@ -21,43 +21,39 @@ BIAS_P = dict(w=10, l=10)  # PMOS finger of 25 nA
 MB1_M = 8  # 4 k IB into b
 MIRROR = dict(w=2, l=1, m=2)  # MP, MF and MO, 1:1:1
 MN = dict(w=0.5, l=8)
-MN_REPLICA = dict(w=0.5, l=16)  # half the current of MN at its vgs
-SINK_TOP = dict(w=2, l=2)  # small, so its gate couples little of d3 into nd where it leaves saturation at ff_hot
-SINK_FOOT = dict(w=0.15, l=2)
+SINK_TOP = dict(w=10, l=10)
+SINK_FOOT = dict(w=0.75, l=10)
 SINK_M = 4  # MS1 against the shared reference's one finger a level
 CC = (12.0, 12.0)  # um, the MIM capacitor on d3
-CC_REPLICA = (8.5, 8.5)
 HOLD = (58.0, 58.0)  # um, about 5 pF on each shared bias node
 MASTER = 24  # fingers of the ib diode
-BOTTOM = dict(w=0.3, l=40)  # its vgs stays above 4 UT at ff_hot, so the copies of IB hold with their drains
+BOTTOM = dict(w=1, l=20)  # narrow, so the ib pin stays near 0.2 V at ff_hot
 UPPER = dict(w=0.5, l=20)
 IA_M = 34  # Ia = 17/12 IB into each input
 STATIC_M = 17  # 2 k Ia into the static IC diode
 PB_M = 6  # 2 x 25 nA into the PMOS bias diode
+PED_M = 24  # IB into the pedestal mirror
 UNIT_M = 2  # IB/12 into the trim reference, 16 units of IB/192
-OUT_BOTTOM = dict(w=0.3, l=12)  # long and narrow, so its drain stays above 4 UT at ff_hot
+OUT_BOTTOM = dict(w=1, l=6)  # long and narrow, so its drain stays above 4 UT at ff_hot
 OUT_TOP = dict(w=2, l=2)
 OUT_DIODE = 2
 OUT_COPY = 8
 TURN_BOTTOM = dict(w=0.5, l=3)  # the NMOS mirror that turns squarer 3's output into a sink at d
 TURN_TOP = dict(w=1, l=1)
 TURN_M = 4
-PEDESTAL_IN = 2  # the replica's k I4 / 2, turned at 1:4 into the input of mirror12
-PEDESTAL_OUT = 8
 DAC_P = dict(w=1, l=10)
 TRIM_SINK_TOP = dict(w=0.5, l=20)
 TRIM_SINK_BOTTOM = dict(w=10, l=2)
 SWITCH = dict(w=0.5, l=2)
 INV_P = dict(w=1, l=0.5)
 INV_N = dict(w=0.5, l=0.5)
-TRIM_L = 50  # um a segment of the trim resistor, about 830 kohm
+TRIM_L = 36  # um a segment of the trim resistor, about 600 kohm
 TRIM_B = 31
 GATE_L = 110  # um a segment of the G resistor, about 2.4 Mohm
 GATE_B = 41
 BITS = 5
 
 SQUARER_PINS = ["vdd", "vss", "g", "in_a", "in_b", "pb", "nd", "out"] + [f"t{bit}" for bit in range(BITS)] + ["pu", "nu", "nuc"]
-REPLICA_PINS = ["vdd", "vss", "g", "in", "pb", "nd", "out"]
 
 
 class Drawing(Sheet):
@@ -72,7 +68,7 @@ def squarer():
     s.text("Class-A squarer of the fast_gate attempt at k = 1/4 of the baseline's currents, output k I4 sourced by MO.")
     s.text("MXA, MXB copy the input diode on in_a into a and b, MYA, MYB the one on in_b, so I1 = I2 = k (IC - u). MB1 adds 4 k IB into b,")
     s.text("and MS1 under d3 is a copy of the shared sink reference nd. MN closes the loop through MP and MF, so I4 = I1 I2 / I3.")
-    s.text("RT (rppd, about 830 kohm) feeds the gate of M1 from g, and the DAC drives (code - 16) units of IB/192 through it and nothing else.")
+    s.text("RT (rppd, about 600 kohm) feeds the gate of M1 from g, and the DAC drives (code - 16) units of IB/192 through it and nothing else.")
     s.text("The sources of M1 to M4 (a, b, c) hold only the loop devices, their feeds and their dummies, and every loop device sits in its own well.")
     # FEEDS
     s.row(0)
@@ -117,43 +113,6 @@ def squarer():
     s.write(f"{OUT}/fg_square.sch")
 
 
-def replica():
-    s = Drawing()
-    s.text("fg_square at half scale and zero input, without a trim: every device carries half the fingers or half the W/L of its")
-    s.text("counterpart, so it works at the same current densities and node voltages. Its k I4 / 2 sets the pedestal, so whatever")
-    s.text("drifts with the corner in every squarer at zero input drifts in the pedestal too.")
-    s.text("The sources of M1 to M4 (a, b, c) hold only the loop devices, their feeds and their dummies, and every loop device sits in its own well.")
-    half_loop = dict(LOOP, m=LOOP["m"] // 2)
-    half_mirror = dict(MIRROR, m=MIRROR["m"] // 2)
-    # FEEDS
-    s.row(0)
-    s.mos("MXA", "p", "a", "in", "vdd", "vdd", m=1, **SPLIT)
-    s.mos("MXB", "p", "b", "in", "vdd", "vdd", m=1, **SPLIT)
-    s.mos("MB1", "p", "b", "pb", "vdd", "vdd", m=MB1_M // 2, **BIAS_P)
-    s.mos("MP", "p", "p", "p", "vdd", "vdd", **half_mirror)
-    s.mos("MF", "p", "c", "p", "vdd", "vdd", **half_mirror)
-    s.mos("MO", "p", "out", "p", "vdd", "vdd", **half_mirror)
-    # QUAD
-    s.row(300)
-    s.mos("M1", "p", "vss", "g", "a", "a", **half_loop)
-    s.mos("M2", "p", "vss", "a", "b", "b", **half_loop)
-    s.mos("M3", "p", "d3", "c", "b", "b", **half_loop)
-    s.mos("M4", "p", "vss", "g", "c", "c", **half_loop)
-    s.mos("MDA", "p", "a", "a", "a", "a", **LOOP_DUMMY)
-    s.mos("MDB", "p", "b", "b", "b", "b", **LOOP_DUMMY)
-    s.mos("MDC", "p", "c", "c", "c", "c", **LOOP_DUMMY)
-    # SINK AND LOOP
-    s.row(600)
-    s.mos("MS1", "n", "d3", "nd", "s1a", "vss", m=SINK_M // 2, **SINK_TOP)
-    s.mos("MS1A", "n", "s1a", "nd", "s1b", "vss", m=SINK_M // 2, **SINK_FOOT)
-    s.mos("MS1B", "n", "s1b", "nd", "s1c", "vss", m=SINK_M // 2, **SINK_FOOT)
-    s.mos("MS1C", "n", "s1c", "nd", "vss", "vss", m=SINK_M // 2, **SINK_FOOT)
-    s.mos("MN", "n", "p", "d3", "vss", "vss", m=1, **MN_REPLICA)
-    s.cmim("CC", "d3", "vss", *CC_REPLICA)
-    s.iopins(REPLICA_PINS)
-    s.write(f"{OUT}/fg_replica.sch")
-
-
 def squarer_pins(nets):
     """Pin positions of the squarer symbols, as drawn by symbol() below."""
     positions = [(0, -200), (0, 200)] + [(-140, -140 + 40 * index) for index in range(6)]
@@ -161,11 +120,11 @@ def squarer_pins(nets):
     return [(x, y, net) for (x, y), net in zip(positions, nets)]
 
 
-def symbol(cell, pins):
+def symbol():
     labels = []
     boxes = []
     lines = ["L 4 -120 -180 120 -180 {}", "L 4 120 -180 120 180 {}", "L 4 120 180 -120 180 {}", "L 4 -120 180 -120 -180 {}"]
-    for (x, y, net) in squarer_pins(pins):
+    for (x, y, net) in squarer_pins(SQUARER_PINS):
         if x == 0:
             lines.append(f"L 4 0 {y} 0 {y + (20 if y < 0 else -20)} {{}}")
             labels.append(f"T {{{net}}} 5 {y + (22 if y < 0 else -35)} 0 0 0.15 0.15 {{}}")
@@ -180,7 +139,7 @@ def symbol(cell, pins):
             "template=\"name=x1\"\n}\nV {}\nS {}\nE {}\n")
     text += "\n".join(lines + boxes) + "\n"
     text += "T {@symname} -40 -10 0 0 0.25 0.25 {}\nT {@name} 5 -215 0 0 0.2 0.2 {}\n" + "\n".join(labels) + "\n"
-    with open(f"{OUT}/{cell}.sym", "w") as out:
+    with open(f"{OUT}/fg_square.sym", "w") as out:
         out.write(text)
 
 
@@ -192,16 +151,13 @@ def cascode_copy(s, name, out, fingers):
 
 def multiplier():
     s = Drawing()
-    s.text("Class-A multiplier of the fast_gate attempt, Iout = (k I4(4) - k (I4(1) + I4(2) - I4(3))) / k, from three squarers with gate-offset trims")
-    s.text("and a replica XS4 at zero input, whose output sets the pedestal in place of 2 IB.")
+    s.text("Class-A multiplier of the fast_gate attempt, Iout = 2 IB - k (I4(1) + I4(2) - I4(3)) / k, from three squarers with gate-offset trims.")
     s.text("Each input enters its own PMOS diode (MX, MY), which MAX and MAY bias with Ia = 17/12 IB, so the diode carries Ia - Ix and its")
     s.text("copies feed a and b of the squarers at 1/4. Squarer 3 takes both inputs, so it sees IC = 2 Ia; squarers 1 and 2 take the rest of IC")
-    s.text("from MA, the static diode, which also feeds both nodes of the replica. MS0 to MS0C, fed by MSR, are the reference of the sinks under d3.")
-    s.text("MG and the steady trim units set G on RG.")
+    s.text("from MA, the static diode. MS0 to MS0C, fed by MSR, are the reference of the sinks under d3. MG and the steady trim units set G on RG.")
     s.text("Squarers 1 and 2 source k I4 into node d, and squarer 3's output turns on MTC/MT and leaves d through MTOC/MTO,")
     s.text("so the stacked diode MDC/MD carries k (2 IB - Ix Iy/(2 IB)).")
-    s.text("Its copy MOC/MOU takes four times that off iout. MQ/MQO turn the replica's k I4 / 2 at 1:4 into the input of mirror12,")
-    s.text("which sources twice that into iout, so the pedestal is I4 of a squarer at zero input and follows the squarers over the corner.")
+    s.text("Its copy MOC/MOU takes four times that off iout, and mirror12 adds the pedestal 2 IB.")
     s.text("CND, CPB and CPA hold the shared bias nodes nd, pb and pa. Without them the drains on d3 and b pull these nodes with the signal")
     s.text("and every squarer's I3 moves with it, which doubled the THD at 50 kHz and put 4 % of it at 5 kHz.")
     # BIAS
@@ -212,6 +168,7 @@ def multiplier():
     cascode_copy(s, "MAY", "iy", IA_M)
     cascode_copy(s, "MST", "pa", STATIC_M)
     cascode_copy(s, "MBP", "pb", PB_M)
+    cascode_copy(s, "MPE", "ped", PED_M)
     cascode_copy(s, "MDU", "pu", UNIT_M)
     # SPLITTERS AND PMOS BIAS
     s.row(300)
@@ -245,11 +202,6 @@ def multiplier():
     s.mos("MOU", "n", "xo", "xd", "vss", "vss", m=OUT_COPY, **OUT_BOTTOM)
     s.instance("XPED", "mirror12.sym", [(0, -60, "vdd"), (-80, 0, "ped"), (80, 0, "iout"), (0, 60, "vss")])
     s.row(1100)
-    s.mos("MQC", "n", "n4", "n4", "xq", "vss", m=PEDESTAL_IN, **UPPER)
-    s.mos("MQ", "n", "xq", "xq", "vss", "vss", m=PEDESTAL_IN, **BOTTOM)
-    s.mos("MQOC", "n", "ped", "n4", "xqo", "vss", m=PEDESTAL_OUT, **UPPER)
-    s.mos("MQO", "n", "xqo", "xq", "vss", "vss", m=PEDESTAL_OUT, **BOTTOM)
-    s.row(1250)
     s.mos("MTC", "n", "n3", "n3", "xt", "vss", m=TURN_M, **TURN_TOP)
     s.mos("MT", "n", "xt", "xt", "vss", "vss", m=TURN_M, **TURN_BOTTOM)
     s.mos("MTOC", "n", "d", "n3", "xto", "vss", m=TURN_M, **TURN_TOP)
@@ -259,14 +211,11 @@ def multiplier():
     for number, in_a, in_b, out in ((1, "ix", "pa", "d"), (2, "iy", "pa", "d"), (3, "ix", "iy", "n3")):
         nets = ["vdd", "vss", "g", in_a, in_b, "pb", "nd", out] + [f"t{number}_{bit}" for bit in range(BITS)] + ["pu", "nu", "nuc"]
         s.instance(f"XS{number}", f"{FOLDER}/fg_square.sym", squarer_pins(nets))
-    s.instance("XS4", f"{FOLDER}/fg_replica.sym", squarer_pins(["vdd", "vss", "g", "pa", "pb", "nd", "n4"]))
     s.iopins(["vdd", "vss", "ib", "ix", "iy"] + [f"t{k}_{bit}" for k in (1, 2, 3) for bit in range(BITS)] + ["iout"])
     s.write(f"{OUT}/multiplier.sch")
 
 
 Path(OUT).mkdir(parents=True, exist_ok=True)
 squarer()
-replica()
-symbol("fg_square", SQUARER_PINS)
-symbol("fg_replica", REPLICA_PINS)
+symbol()
 multiplier()

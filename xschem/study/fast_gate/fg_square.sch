@@ -7,7 +7,7 @@ E {}
 T {Class-A squarer of the fast_gate attempt at k = 1/4 of the baseline's currents, output k I4 sourced by MO.} -60 -360 0 0 0.3 0.3 {}
 T {MXA, MXB copy the input diode on in_a into a and b, MYA, MYB the one on in_b, so I1 = I2 = k (IC - u). MB1 adds 4 k IB into b,} -60 -330 0 0 0.3 0.3 {}
 T {and MS1 under d3 is a copy of the shared sink reference nd. MN closes the loop through MP and MF, so I4 = I1 I2 / I3.} -60 -300 0 0 0.3 0.3 {}
-T {RT (rppd, about 830 kohm) feeds the gate of M1 from g, and the DAC drives (code - 16) units of IB/192 through it and nothing else.} -60 -270 0 0 0.3 0.3 {}
+T {RT (rppd, about 600 kohm) feeds the gate of M1 from g, and the DAC drives (code - 16) units of IB/192 through it and nothing else.} -60 -270 0 0 0.3 0.3 {}
 T {The sources of M1 to M4 (a, b, c) hold only the loop devices, their feeds and their dummies, and every loop device sits in its own well.} -60 -240 0 0 0.3 0.3 {}
 T {Written by xschem/generator/study_fast_gate.py, which holds the sizes; edit it, not this schematic.} -60 -210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MXA
@@ -191,8 +191,8 @@ C {lab_pin.sym} 1220 300 2 0 {name=l58 lab=c}
 C {lab_pin.sym} 1220 270 2 0 {name=l59 lab=c}
 C {lab_pin.sym} 1220 330 2 0 {name=l60 lab=c}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MS1
-l=2u
-w=2u
+l=10u
+w=10u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -203,8 +203,8 @@ C {lab_pin.sym} 20 600 2 0 {name=l62 lab=vss}
 C {lab_pin.sym} 20 570 2 0 {name=l63 lab=d3}
 C {lab_pin.sym} 20 630 2 0 {name=l64 lab=s1a}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MS1A
-l=2u
-w=0.15u
+l=10u
+w=0.75u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -215,8 +215,8 @@ C {lab_pin.sym} 220 600 2 0 {name=l66 lab=vss}
 C {lab_pin.sym} 220 570 2 0 {name=l67 lab=s1a}
 C {lab_pin.sym} 220 630 2 0 {name=l68 lab=s1b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MS1B
-l=2u
-w=0.15u
+l=10u
+w=0.75u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -227,8 +227,8 @@ C {lab_pin.sym} 420 600 2 0 {name=l70 lab=vss}
 C {lab_pin.sym} 420 570 2 0 {name=l71 lab=s1b}
 C {lab_pin.sym} 420 630 2 0 {name=l72 lab=s1c}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MS1C
-l=2u
-w=0.15u
+l=10u
+w=0.75u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -261,7 +261,7 @@ C {lab_pin.sym} 1000 570 2 0 {name=l81 lab=d3}
 C {lab_pin.sym} 1000 630 2 0 {name=l82 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RT
 w=0.5e-6
-l=50e-6
+l=36e-6
 model=rppd
 body=vss
 spiceprefix=X
