@@ -729,3 +729,83 @@ the estimates from ``python -m gauge_quad.sizing multiplier`` at commit 1a151f7.
      - ``thd`` also at 160 nA and 240 nA with the other input at -200 nA.
      - Covered, and the row is missed. The own row ``thd_ib_range`` reads 3.96 % (fs_cold, 240 nA)
        to 13.1 % (ss_cold, 240 nA) over the five corners, with the codes found and at both ends.
+
+Review of the squarer study's choice
+------------------------------------
+
+A fresh review of the choice of attempt 3 ("Squarer study") started from the locked rows, the
+plan's sections on the squarer and its budgets, and the change: the study's decision, the attempt's
+record and its generator. It worked from calculations on the ideal law taken from the generator,
+small Python models (a 32 by 32 by 32 trim search with the benches' cost and a
+200-sample mismatch draw, both with a code step of 2 % of I4 as an assumption), and four untrimmed
+dc sweeps of the first drawing in ngspice at ss_cold (200 nA and 160 nA) and ff_hot (160 nA). No
+trimmed or mismatch run and nothing at tt was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 12 18
+
+   * - Case
+     - Worked numbers
+     - Verdict
+     - Severity, and where it stands
+   * - R1, the input diode at Ix = +200 nA
+     - The diode carries Ia - Ix = 83 nA at 200 nA and 27 nA at ``ib`` = 160 nA, and cuts off only
+       below 141 nA. At ss_cold MAX's cascode keeps 0.41 V to 0.49 V. At ff_hot and 160 nA its lower
+       device keeps 85 mV, about 2.8 UT, which fits the record's +2 % copy error there.
+     - holds, marginal at ff_hot
+     - low
+   * - R2, the pedestal against IC = 2 Ia
+     - IC^2/(4 IB) = 2.0069 IB against the 2 IB of the mirror, -1.39 nA of systematic offset.
+     - holds
+     - low
+   * - R3, one finger off in the IC ratio
+     - An IC of squarer 3 apart from that of squarers 1 and 2 leaves (IC3 - IC1)(Ix + Iy)/(2 IB),
+       2.8 % of the peak-to-peak output per 1 % of IC. One finger of Ia (35 or 33 for 34) gives 3.7 %
+       to 5.3 % after the search, one finger of the static diode 5.2 % to 5.7 %. About 1.4 % of IC
+       between the squarers uses the whole 4 % row.
+     - breaks the margin
+     - high, open: the nonlinearity rows of the drawn attempt
+   * - R4, the trim range against the loop mismatch
+     - One loop device has 0.39 mV at one sigma, the loop of four 0.78 mV, 4 sigma 3.1 mV or five
+       codes, inside -9.9 mV to +9.3 mV.
+     - holds
+     - none
+   * - R5, the trim range against all mismatch
+     - The untrimmed offset sigma is 61.8 nA and a code moves the output about 8 nA, so 4 sigma needs
+       about 18 codes a squarer against 15 or 16. The model saturated no code in 200 samples.
+     - cannot tell
+     - medium, open
+   * - R6, what the trims leave
+     - The one-finger splitter copies (1.8 % a node at one sigma) sit outside the loops, and the
+       three codes are spent on the offset and the two feedthroughs. With ideal trims at 27 C the
+       model gives 3.1 % +- 1.1 %, 6.5 % at mean + 3 sigma, against 4 %, in line with the 12.6 %
+       of ``dc_mc`` at tt. Code steps alone leave about 7 nA of offset at 3 sigma.
+     - breaks
+     - high, open: ``nonlinearity_mc`` and the offset margin of the drawn attempt
+   * - R7, "the misses are drift, not the bound"
+     - The sizing of the drawn attempt misses rows before any drift: ``bandwidth_both_inputs``
+       0.43 MHz to 0.65 MHz, peaking 2.7 dB to 3.8 dB, supply 5.79 uA, and the record finds the
+       supply out of reach at any k with this input stage. Untrimmed at ff_hot and 160 nA the error
+       is -44 nA at Ix = Iy = -200 nA.
+     - breaks the claim
+     - medium, the study's decision now says so
+   * - R8, the planted 2:1 fault
+     - The pedestal drops by IB, -201 nA untrimmed. The best codes of the search (0, 0, 7) leave
+       -48 nA, -31 nA on each feedthrough and 58 % nonlinearity, because absorbing it needs every
+       gain halved, about 37 codes. The fault fails the offset row at every corner, but so does the
+       design without it.
+     - holds, not yet a real test
+     - medium, open: ``multiplier:faults``
+   * - R9, loop collapse at ``ib`` = 160 nA
+     - In the judged benches IC - u stays at 253 nA or more and I4 at 25 nA or more. At the unjudged
+       point Ix = Iy = +200 nA squarer 3 runs I1 at 13 nA and I4 at 1.1 nA.
+     - holds in the judged benches
+     - low
+
+The decision stands on its comparison with the other attempts, but two findings move it. The drawn
+attempt misses the nonlinearity over mismatch at tt by construction (R6), because the splitter copies
+outside the loops carry more mismatch than three gain codes can null, and its IC ratio leaves no
+margin on the nonlinearity row (R3). Its next drawing needs larger or trimmed splitter copies, and
+the supply row is out of reach with this input stage (R7), so the study's statement that no row is
+given up is withdrawn.

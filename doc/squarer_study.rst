@@ -146,8 +146,15 @@ for the planted 2:1 fault. Its
 trimmed offset over mismatch holds at tt, and what misses at ss_cold and ff_hot is a systematic
 drift measured without mismatch, with its causes found one at a time (the copies into b against
 those into a at ss_cold, MB1 against the sink and the Ia copies at ff_hot, the sink and the turning
-mirror near their knees at ff_hot). Those are design faults of the drawing and not the bound, so no
-row is given up yet. The supply row stays missed by a factor of two, most of it in the fixed part
-(the input diodes, the pedestal mirror and the biases take 2.3 uA), and if the bound holds after the
-drift is designed out, bandwidth is the row given up, as the architecture requires. Every row of the
-drawn attempt stays in ``signoff/pending`` with its figure.
+mirror near their knees at ff_hot). Those are design faults of the drawing and not the bound.
+
+A fresh review of this choice (design review, "Review of the squarer study's choice") found that
+the drift is not all. The one-finger splitter copies sit outside the loops and carry more mismatch
+than three gain codes can null, which leaves the nonlinearity over mismatch at about 6.5 % at tt by
+the ideal law (R6), and the sizing of the drawn attempt already misses supply, peaking and the
+bandwidth of both inputs before any drift (R7). The supply row is out of reach with this input stage
+at any loop scale (2.3 uA of it is the input diodes, the pedestal mirror and the biases), and
+bandwidth is the row to give up if the bound holds, as the architecture requires. Neither is
+written as out of reach yet, because the next drawing (larger or trimmed splitter copies, a leaner
+input stage) has not been tried. Every row of the drawn attempt stays in ``signoff/pending`` with
+its figure.
