@@ -4,14 +4,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CELLS := mirror12 tlquad cascode12
-SCHEMATICS := squarer_a squarer_t multiplier  # netlists without a layout yet
+SCHEMATICS := squarer_a squarer multiplier  # netlists without a layout yet
 BENCHES := mirror mirror_mc quad quad_mc cascode cascode_mc dc dc_mc offset dc_ib ac ac_inputs thd thd_ib noise
 CONFIGS := signoff/primitives.toml signoff/multiplier.toml
 LIBRARY := $(wildcard gauge_quad/*.py)
 
-STUDY := $(notdir $(wildcard xschem/study/*))  # attempts of the squarer study, each a whole multiplier
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/tb/%.spice) \
-	$(STUDY:%=build/netlist/study/%/multiplier.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/tb/%.spice)
 DRAWN := $(CELLS) $(SCHEMATICS)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
@@ -36,12 +34,6 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym $(DRAWN:%=xschem/%.sym) $(DRAWN
 build/netlist/tb/%.spice: xschem/tb/%.sch $(wildcard xschem/tb/*.ctl) $(DRAWN:%=xschem/%.sym) $(DRAWN:%=xschem/%.sch) xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -o ../$(@D) tb/$*.sch
-	@test -s $@
-
-.SECONDEXPANSION:
-build/netlist/study/%/multiplier.spice: $$(wildcard xschem/study/%/*) $(DRAWN:%=xschem/%.sym) $(DRAWN:%=xschem/%.sch) xschem/xschemrc
-	@mkdir -p $(@D)
-	$(XSCHEM) -o ../$(@D) study/$*/multiplier.sch
 	@test -s $@
 
 build/gds/%.gds: layout/%.py $(LIBRARY)

@@ -50,8 +50,8 @@ corner. DRC and LVS are clean in both runs.
        u = +400 nA against 8.73 uA from the dc sweep at tt (``test_supply_against_the_dc_sweep``).
        The class-A baseline draws 25.5 uA at Ix = Iy = +200 nA (29.1 uA at 240 nA). The study's
        three attempts sum 2.64 uA, 15.5 uA and 5.79 uA against 2.64 uA, 15.6 uA and 5.79 uA from
-       their dc sweeps at tt ("Squarer study"), and ``tests/test_study_compare.py`` holds the drawn
-       attempt's sum against its sweep. Only attempt 1 meets the row.
+       their dc sweeps at tt ("Squarer study"), and ``tests/test_multiplier_compare.py`` holds the
+       judged multiplier's sum against its sweep. Only attempt 1 meets the row.
    * - B2, offset terms left out
      - About 20 terms of some 400 nA weight share the 8 nA budget, not four loop terms, and n*UT
        falls to 24 mV at ss_cold.
@@ -161,13 +161,15 @@ corner. DRC and LVS are clean in both runs.
        law rows are missed after extraction (3.14 % and 3.10 %, both at ss_cold). The noise estimate
        weights each source by its gain to the output and gives 1.96 pA/rtHz at 10 kHz against
        1.88 pA/rtHz from ``.noise`` of the comparison squarer (``test_noise_against_noise_analysis``).
-       On the multiplier at tt it gives 3.69 pA/rtHz at zero input and 6.46 pA/rtHz at
-       Ix = Iy = 200 nA, where the ``noise`` bench reads 4.85 pA/rtHz and 8.27 pA/rtHz
-       (``test_noise_estimate_against_noise_bench``). ``sizing`` lists each mirror size against the
+       On the class-A baseline at tt (commit 2731022) it gave 3.69 pA/rtHz at zero input and
+       6.46 pA/rtHz at Ix = Iy = 200 nA, where the ``noise`` bench read 4.85 pA/rtHz and
+       8.27 pA/rtHz. On the judged multiplier it gives 6.81 pA/rtHz and 3.11 pA/rtHz against
+       8.30 pA/rtHz and 4.61 pA/rtHz (``test_noise_estimate_against_noise_bench``, "Multiplier",
+       section "Estimates against simulation"). ``sizing`` lists each mirror size against the
        shortest length that holds its flicker noise at 10 kHz within its white noise
-       (``flicker_lengths``). MO and MF are drawn at 8 um where 10 um is needed at 1168 nA, with
-       flicker at 0.98 of white noise, and the stretch row reads 8.0 pA/rtHz to 8.3 pA/rtHz against
-       1 pA/rtHz, set by the white noise of some thirty branches. The multiplier's pedestal is
+       (``flicker_lengths``). In the baseline MO and MF were drawn at 8 um where 10 um is needed at
+       1168 nA, with flicker at 0.98 of white noise. The stretch row reads 7.3 pA/rtHz to
+       8.8 pA/rtHz on the judged multiplier against 1 pA/rtHz. The multiplier's pedestal is
        sourced into the output node ("Multiplier", section "Circuit"). The rest is open (the reference for
        the start-up and the load range).
    * - O1, the noise bench reads zero
@@ -208,7 +210,7 @@ corner. DRC and LVS are clean in both runs.
        run of the kit's diode agrees (``tests/test_devices.py``). The two-path model now takes each
        loop well at its node's voltage in each case. A scratch AC run of the multiplier's schematic
        at tt with the model's wells added as capacitors moved the spec case from 0.238 MHz and
-       2.26 dB to 0.242 MHz and 2.49 dB ("Sizing", section "The drawn multiplier"). The netlist with the wells measured
+       2.26 dB to 0.242 MHz and 2.49 dB ("Sizing", section "The baseline's two-path model"). The netlist with the wells measured
        from the layout is open, because the multiplier has no layout.
    * - O4, the held output sits above the squarer's output device
      - With G at 0.25 V node C sits near 0.53 V while the bench holds ``iout`` at 0.60 V, so M4

@@ -1,20 +1,24 @@
 Multiplier
 ==========
 
-The multiplier is the class-A baseline of the architecture with a gate-offset trim in each
-squarer. It computes Iout = I4(3) - I4(1) - I4(2) + 2 IB from three squarers, where each squarer
-holds I4 = (u + IC)^2/(4 IB) on an up-down PMOS quad. This version works, but it misses most rows:
-it is the starting point of the squarer study, which trades supply, bandwidth and matching with
-measured numbers.
+The multiplier computes Iout = 2 IB - (I4(1) + I4(2) - I4(3)) from three class-A squarers, each
+holding I4 = (IC - u)^2/(4 IB) on an up-down PMOS quad, with u = Ix, Iy and Ix + Iy. It is attempt 3
+of the squarer study in its first drawing ("Squarer study", section "Decision"): gate-offset trims,
+loops at k = 1/4 of the plain class-A currents on small devices, the input pole common to both
+paths, and the gain 1/k applied once to the difference current. The layout is not drawn yet, so
+every row is judged on the schematic by ``signoff run signoff/multiplier.toml``, and every row is
+still missed at some corner (``signoff/pending`` holds each with its figure).
 
-The schematics ``xschem/multiplier.sch``, ``xschem/squarer_t.sch`` and the symbol
-``xschem/squarer_t.sym`` are written by ``xschem/generator/multiplier.py``, which holds every
-size. The layout is not drawn yet, so every row is judged on the schematic.
+The schematics ``xschem/multiplier.sch``, ``xschem/squarer.sch`` and the symbol
+``xschem/squarer.sym`` are written by ``xschem/generator/multiplier.py``, which holds every size.
+The sizing candidate is ``gauge_quad/candidates/multiplier.toml``.
 
-The squarer study ("Squarer study") chose its attempt 3 over this baseline, and
-``signoff/multiplier.toml`` now judges the schematic of that attempt. This page stays the
-description of the baseline, which the study's table carries beside the attempts, and its benches
-and figures are those that every attempt ran.
+The designs that the study did not choose left the tree; each is in git history where it ran and
+was judged. The class-A baseline with gate-offset trims on loops at IB (loops of 432 um^2, supply
+26 uA) was added at commit 35212d2 and judged with every bench at commit 5da10e2, and this page
+described it up to commit 2731022. Attempt 1 (class-AB) ran at commit 1f54142, attempt 2 (current
+trims) at f6a1b39, and the second drawing of attempt 3 at 3d66641. Their figures stay in the study's
+table and records ("Squarer study", section "Every row").
 
 Pins
 ----
@@ -31,7 +35,8 @@ Pins
      - 1.2 V (1.08 V to 1.32 V) and 0 V, also the substrate
    * - ``ib``
      - bias input
-     - 200 nA drawn into the pin; the pin sits at 0.28 V (ff_hot) to 0.59 V (ss_cold)
+     - 200 nA drawn into the pin, which sits on 24 stacked NMOS diodes of 1/20 um under 0.5/20 um
+       (about 0.20 V at ff_hot)
    * - ``ix``, ``iy``
      - signal inputs
      - -200 nA to +200 nA, positive into the pin
@@ -46,26 +51,34 @@ Pins
 Circuit
 -------
 
-``ib`` enters two stacked NMOS diodes (4/20 um under 0.5/20 um), and every NMOS copy of IB is
-cascoded the same way: IC = 17/6 IB, 4 IB for each squarer, IB for the pedestal mirror and the
-reference of the trim sinks. A PMOS diode carries IC and feeds the two input splitters, each a
-stacked NMOS diode carrying Ix + IC or Iy + IC whose cascoded copies feed squarers 1 and 3, or 2
-and 3. Squarer 3 gets one IC back out through the same kind of feed, diode and copy at 4/17 scale,
-so that the IC it loses carries the splitters' own copy error. G is made by 3/17 of IC and the
-steady trim units of the squarers in an rppd resistor of about 1.13 Mohm, 0.22 V at tt.
+Every NMOS copy of IB is drawn as the output side of the stacked ``ib`` diodes. Each input enters
+its own PMOS diode (MX, MY, four fingers of 4/2 um), which an NMOS copy biases with
+Ia = 17/12 IB, so the diode carries Ia - Ix. One-finger copies of it feed nodes a and b of the
+squarers directly, so no diode of u + IC sits inside a squarer and the input pole is common to both
+paths. Squarer 3 takes one copy of each input and so sees IC = 2 Ia = 17/6 IB. Squarers 1 and 2 take
+the other half of IC from a static PMOS diode (MA) at 2 k Ia.
 
-Each squarer (``squarer_t``) is the comparison squarer of ``doc/sizing.rst`` at its sizes, with
-one change. The gate of M1 is fed from G through RT (rppd, 82.6 kohm), and a DAC drives
-(code - 16) units of IB/96 through RT and nothing else. The gate then sits at
-G + (code - 16) x 0.171 mV, which moves I4 by 0.54 % a code at tt. A gate offset moves I4 as a
-threshold error of M1 does, at every temperature, and no trim element sits in a loop device's
-source (finding T4). Binary PMOS units are steered into the gate lead or back into G by PMOS
-switches, and a cascoded NMOS copy sinks the fixed 16 units, so G carries a steady 15 units from
-each squarer whatever the code.
+Each squarer (``squarer``) works on k (IC - u): I1 = I2 = k (IC - u), I3 = 4 k IB = 200 nA and
+I4 = k (IC - u)^2/(4 IB). The loop devices are four fingers of 8/1 um (32 um^2 of gate), each in
+its own well, with a dummy on each of a, b and c. MB1 adds 4 k IB into b as a copy of a shared PMOS
+bias (10/10 um fingers). The sink under d3 is a self-cascoded copy (10/10 um over three feet of
+0.75/10 um, four wide) of one shared reference, and MN closes the loop through MP and MF, which
+copy I4 at 1:1 with MO on 2/1 um fingers. The MIM capacitor CC on d3 is 12 um x 12 um.
 
-Squarer 3's output copy drives ``iout`` directly, and the pedestal 2 IB comes from ``mirror12``.
-The outputs of squarers 1 and 2 drain into a stacked NMOS diode whose cascoded copy takes them off
-``iout``, so nothing is taken from the drain of M4 (finding O4).
+The gate of M1 is fed from G through RT (rppd, about 600 kohm), and a DAC drives (code - 16) units
+of IB/192 through RT and nothing else, about 0.62 mV a code. A gate offset moves I4 as a threshold
+error of M1 does, at every temperature, and no trim element sits in a loop device's source
+(finding T4). Binary PMOS units are steered into the gate lead or back into G by PMOS switches, and
+a cascoded NMOS copy sinks the fixed 16 units, so each squarer returns a steady 15 units into G
+whatever its code. G is set on RG (rppd) by one PMOS bias finger and those units, 0.22 V at tt in
+the sizing candidate.
+
+Squarers 1 and 2 source k I4 into node d. Squarer 3's output turns through an NMOS mirror (MTC/MT
+into MTOC/MTO) and leaves d as a sink, so the stacked diode at d carries k (2 IB - Ix Iy/(2 IB)).
+Its cascoded copy takes four times that off ``iout``, and ``mirror12`` sources the pedestal 2 IB
+from a cascoded NMOS copy of IB. The three shared bias nodes (the sink reference, the PMOS bias and
+the static diode) each carry a MIM capacitor of about 5 pF, because the drains on d3 and b pull them
+with the signal otherwise.
 
 Benches
 -------
@@ -122,7 +135,11 @@ the codes, takes one more step, tries each code one step either side, and keeps 
 restores the corner and runs the sweep with the codes held. A singular system or a figure that is
 not finite prints the judged figures of the static benches as 1e6, so their rows fail, and leaves
 the figures of ``ac``, ``ac_inputs``, ``thd`` and ``thd_ib`` unprinted, which fails them too
-because a minimum row would pass a large number. The search costs 24 dc analyses and about 30 s.
+because a minimum row would pass a large number. Each measurement is one nested dc sweep of 3 x 3
+points, whose first point alone starts from scratch, so the search costs 12 such sweeps. In a
+scratch timing of one ``offset`` sample at tt on one core the deck took 5.3 s, against 9.0 s with
+the two sweeps a measurement that the search used up to commit 2731022; the codes and figures of
+that sample and of the comparisons below came out the same to every printed digit.
 It is held once in ``xschem/tb/trim_search.ctl``, and xschem writes it into each deck when it
 netlists the bench, as it does the case loops of ``response.ctl`` and ``harmonics.ctl``. The noise
 bench runs without the search, because the codes move the currents by a few percent and the
@@ -131,117 +148,192 @@ corners carry no mismatch.
 Figures
 -------
 
-The simulated figures come from ``signoff run signoff/multiplier.toml`` on the schematic, and the
-estimates from ``python -m gauge_quad.sizing multiplier`` (``gauge_quad/candidates/multiplier.toml``),
-both on the commit that added the multiplier. Offsets and the nonlinearity over mismatch are
-mean + 3 sigma over 40 samples.
+The simulated figures come from ``signoff run signoff/study/fast_gate.toml -j 2`` on commit
+f9c133c, the sign-off run of this schematic when it was attempt 3 of the study, at all five
+corners with 40 mismatch samples at tt, ss_cold and ff_hot for ``offset`` and ``dc_mc``. Its
+values are kept in ``doc/study/fast_gate.csv``. Two scratch runs of ``signoff run
+signoff/multiplier.toml`` on the work tree of the commit that brought this schematic to the main
+path gave every value of that file again, at all five corners and to every printed digit: one with
+the trim search as it stood at commit 2731022, and one with the nested sweeps described above. The estimates come
+from ``python -m gauge_quad.sizing`` on the candidate as drawn ("Squarer study, attempt 3
+(fast_gate): gate-offset trims with fast, scaled loops", section "Sizing against the runs").
+Offsets and the nonlinearity over mismatch are mean +- 3 sigma of 40 samples.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 26 26 18
+   :widths: 22 18 12 12 12 12 12 10
 
-   * - Figure
+   * - Row
      - Estimate
-     - Schematic
-     - Row
-   * - supply at Ix = Iy = +200 nA, tt
-     - 26.11 uA (19.41 uA at zero)
-     - 26.12 uA (25.8 uA to 26.5 uA over the corners)
-     - 3 uA
-   * - supply at ``ib`` = 240 nA
-     - 29.84 uA
-     - 29.8 uA to 30.9 uA
-     - 3 uA (own row)
-   * - nonlinearity, codes found
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+     - Limit
+   * - supply (uA)
+     - 5.79 at Ix = Iy = -200 nA
+     - 5.79
+     - 5.70
+     - 5.89
+     - 5.83
+     - 5.77
+     - 3
+   * - supply at ``ib`` = 240 nA (uA, own row)
+     - 6.54
+     - 7.44
+     - 7.61
+     - 7.30
+     - 7.33
+     - 7.71
+     - 3
+   * - nonlinearity (%)
      - not estimated
-     - 1.44 % (tt), 7.73 % (ss_cold), 7.99 % (ff_hot)
-     - 4 %
-   * - untrimmed offset, tt, ss_cold, ff_hot
-     - 54.3, 75.4, 48.9 nA
-     - 48.1, 74.2, 51.2 nA
-     - 8 nA
-   * - offset after the trim search
-     - quantization and drift only
-     - -1.9 to +1.8 nA (tt), +8.6 to +16.8 nA (ss_cold), -14.5 to +2.1 nA (ff_hot)
-     - 8 nA
-   * - nonlinearity over mismatch, codes held
-     - 2.95 % (tt), 5.02 % (ss_cold), 2.79 % (ff_hot) from mismatch alone
-     - 4.54 % (tt), 13.3 % (ss_cold), 17.0 % (ff_hot)
-     - 4 % (own row)
-   * - nonlinearity at 160 nA and 240 nA, other input at -200 nA
-     - IC = 453 nA at 160 nA
-     - 0.44 % to 6.1 %, and 30.7 % at ss_cold and 240 nA
-     - 4 % (own row)
+     - 5.24
+     - 8.11
+     - 13.2
+     - 7.60
+     - 2.97
+     - 4
+   * - nonlinearity over mismatch (%, own row)
+     - 10.4, 15.2, 9.4 at tt, ss_cold, ff_hot
+     - 12.6
+     - 23.9
+     - 22.3
+     - not run
+     - not run
+     - 4
+   * - nonlinearity at 160 nA and 240 nA (%, own row)
+     - not estimated
+     - 6.13
+     - 19.4
+     - 17.1
+     - 9.41
+     - 6.93
+     - 4
+   * - output offset (nA)
+     - 215 untrimmed, drift not estimated
+     - -6.83 to +5.80
+     - +1.09 to +27.1
+     - -19.0 to -0.10
+     - not run
+     - not run
+     - 8
+   * - THD at 50 kHz (%)
+     - 0.49, 0.37, 0.75
+     - 6.04
+     - 0.79
+     - 8.05
+     - 9.07
+     - 1.03
+     - 3
+   * - THD at 160 nA and 240 nA (%, own row)
+     - 0.88, 0.68, 1.08
+     - 3.37
+     - 4.48
+     - 12.0
+     - 7.80
+     - 2.83
+     - 3
+   * - bandwidth (MHz)
+     - 1.82, 2.27, 1.51
+     - 1.46
+     - 0.346
+     - 0.0082
+     - 0.0219
+     - 0.405
+     - 1 (min)
+   * - peaking (dB)
+     - 3.34, 2.66, 3.84
+     - 0.083
+     - 0.0003
+     - 1.44
+     - 2.64
+     - 0
+     - 2
+   * - bandwidth of both inputs (MHz, own row)
+     - 0.515, 0.647, 0.426
+     - 0.586
+     - 0.346
+     - 0.0082
+     - 0.0219
+     - 0.405
+     - 1 (min)
+   * - peaking of both inputs (dB, own row)
+     - 3.34, 2.66, 3.84
+     - 0.434
+     - 0.359
+     - 2.95
+     - 2.64
+     - 0.332
+     - 2
+   * - output noise at 10 kHz (pA/rtHz)
+     - 7.25 (ss_cold)
+     - 8.30
+     - 8.59
+     - 7.34
+     - 7.82
+     - 8.84
+     - 1 (stretch)
 
-The multiplier misses supply by nine times, as the sizing foresaw, and the trimmed offset and the
-nonlinearity at the cold and hot corners. At those corners the sink of 4 IB works near its knee and
-each squarer's pedestal moves by several percent before any mismatch, which the trim, found at
-27 C, does not follow. The squarer study starts from these figures.
+At tt the multiplier meets bandwidth, peaking and the trimmed offset. It misses supply at every
+corner: the splitter diodes, the pedestal mirror, the static diode, the biases and the trim DACs
+take 2.3 uA at 240 nA before any squarer. The untrimmed offset on the nominal models drifts from
+-7.8 nA at tt to +13.6 nA at ss_cold and -27 nA at ff_hot, because copies at unequal drain voltages
+drift apart with temperature, and codes found at 27 C cannot follow. At the hot corners the sink
+under d3 leaves saturation and couples d3 into its shared reference, which puts a dip in the
+response (8 kHz to 22 kHz) and raises THD. The record of the attempt gives every cause that was
+found, and the review of the study's choice adds two (design review, "Review of the squarer study's
+choice", R6 and R7): the one-finger splitter copies sit outside the three codes, and the sizing of
+the drawn candidate already misses supply and the bandwidth of both inputs before any drift.
 
-Dynamic figures
-~~~~~~~~~~~~~~~
+Estimates against simulation
+----------------------------
 
-The dynamic benches came with a later commit. Their figures come from
-``signoff run signoff/multiplier.toml`` at commit 5da10e2, on the schematic at the five corners,
-and the estimates from ``python -m gauge_quad.sizing multiplier`` at commit 1a151f7, whose
-two-path model takes each node's pole at the case's operating point ("Sizing", section "The drawn
-multiplier"). Its distortion estimate runs the lags that carry a squarer's input before the law and
-the rest after it, each pole following its own current ("Sizing", section "Distortion").
+``tests/test_multiplier_compare.py`` holds each kind of estimate of ``gauge_quad.sizing`` for
+this candidate against one simulation of the schematic at tt, within a factor of 1.5 (0.7 to 1.4
+for the two-path bandwidth, 2 for a sigma from twelve seeds). A scratch run of the same
+comparisons on the work tree of this page's commit gave:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 26 26 18
+   :widths: 44 18 18 20
 
-   * - Figure
-     - Estimate
-     - Schematic
-     - Row
-   * - bandwidth, AC into ``ix`` at Iy = +200 nA
-     - 0.227 MHz to 0.308 MHz (0.261 MHz at tt)
-     - 0.222 MHz to 0.278 MHz (0.238 MHz at tt)
-     - 1 MHz
-   * - peaking, same case
-     - 2.23 dB to 2.81 dB (2.55 dB at tt)
-     - 2.07 dB to 2.72 dB (2.26 dB at tt)
-     - 2 dB
-   * - bandwidth, worst of four cases
-     - 0.080 MHz to 0.118 MHz, other input at -200 nA
-     - 0.097 MHz to 0.124 MHz, other input at -200 nA
-     - 1 MHz (own row)
-   * - peaking, worst of four cases
-     - as the first case, none at -200 nA
-     - as the first case, none at -200 nA
-     - 2 dB (own row)
-   * - THD at 50 kHz, other input at +200 nA
-     - 8.58 % (ss_cold) to 12.58 % (ff_hot), 10.86 % at tt, worst with every code at 31
-     - 8.29 % (ss_cold) to 11.98 % (sf_hot), 10.32 % at tt
-     - 3 %
-   * - THD at ``ib`` = 160 nA and 240 nA, other input at -200 nA
-     - 10.1 % to 13.1 % at 160 nA; near 3.1 % at 240 nA, where the model misses the loss of
-       headroom at node b at ss_cold
-     - 3.96 % (fs_cold, 240 nA) to 13.1 % (ss_cold, 240 nA)
-     - 3 % (own row)
-   * - output noise at 10 kHz
-     - 3.69 pA/rtHz at zero input and 6.46 pA/rtHz at full input, tt
-     - 4.85 pA/rtHz and 8.27 pA/rtHz at tt, 8.04 pA/rtHz to 8.28 pA/rtHz over the corners
-     - 1 pA/rtHz (stretch)
+   * - Estimate
+     - Sizing
+     - Simulation at tt
+     - Bound
+   * - supply at the worst input, against the dc sweep
+     - 5.79 uA
+     - 5.79 uA
+     - 0.67 to 1.5
+   * - sigma of the untrimmed offset, against 12 mismatch seeds of ``offset``
+     - 56.1 nA
+     - 61.8 nA
+     - 0.5 to 2
+   * - sigma of the offset's move from 27 C to -40 C with the codes held, same seeds
+     - 3.08 nA
+     - 5.12 nA (mean +10.1 nA, not estimated)
+     - 0.5 to 2
+   * - sigma of the nonlinearity over mismatch, against 12 seeds of ``dc_mc``
+     - 2.23 %
+     - 2.84 %
+     - 0.5 to 2
+   * - bandwidth and peaking, AC into ``ix`` at Iy = +200 nA (the ``ac`` bench's case)
+     - 1.82 MHz, 3.34 dB
+     - 1.46 MHz, 0.08 dB
+     - 0.7 to 1.4, 1 dB: peaking missed
+   * - bandwidth and peaking, AC into ``ix`` at Iy = -200 nA
+     - 0.515 MHz, 0.00 dB
+     - 0.586 MHz, 0.43 dB
+     - 0.7 to 1.4, 1 dB
+   * - output noise at 10 kHz at zero input and at Ix = Iy = 200 nA
+     - 6.81 and 3.11 pA/rtHz
+     - 8.30 and 4.61 pA/rtHz
+     - 0.67 to 1.5
 
-The cases into ``ix`` and into ``iy`` read alike, because the three squarers are drawn alike. With
-the other input at +200 nA squarer 3 carries 733 nA at zero input and is the faster of the two
-paths, so the response rises about 2.3 dB before it falls. At -200 nA squarer 3 carries 167 nA, is
-the slower path, and the response falls from about 0.1 MHz without peaking. No single pole ratio
-holds at both signs, as the review of the trim change found (T3).
-
-A scratch run of the thd bench with 5 kHz in place of 50 kHz gave 1.07 % at tt, so the distortion at 50 kHz
-comes from the two paths' unequal poles and not from the static law. At ss_cold and ``ib`` = 240 nA
-the feeds into node b of squarer 1 keep 61 mV to 111 mV and leave saturation, so that case reads
-13.1 % where the same run at 1.2 V reads 2.7 % to 3.3 % (scratch runs of the thd_ib bench at commit
-5da10e2, "Sizing", section "Distortion"). The noise is white, set by
-some thirty branches of 0.4 uA to 1.2 uA whose shot noise reaches the output with gains near one,
-so the stretch row would need far fewer and smaller branches.
-
-``tests/test_multiplier_compare.py`` holds two estimates against runs of the schematic on twelve
-seeds at tt. The sigma of the nonlinearity over mismatch reads 0.63 % in the ``sizing`` draw
-against 0.80 % in ``dc_mc``. From 27 C to -40 C with the codes held, the offset moves by 1.04 nA at
-one sigma, where ``sizing`` gives 1.10 nA from the current-factor part of every term times
-(1 - 300 K/233 K); the mean move of +5.0 nA is not mismatch and is not estimated.
+The peaking of the model at Iy = +200 nA is the one miss, and it stays in the test file as a listed
+miss (a strict xfail). The model gives 3.3 dB where the run shows 0.08 dB, so the peaking that the
+review of the study's choice read from the sizing (R7) is not seen in the schematic at tt; at the
+hot corners the runs peak by 1.4 dB to 2.95 dB for another cause, the dip of the sink. The noise at full input sits
+near the lower end of its bound (0.67). The codes found on the twelve seeds run from 7 to 25.

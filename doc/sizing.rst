@@ -187,7 +187,8 @@ commit that added the module.
      - 21, 0.573 (operating point)
      - 20 mV; nodes a, b, c within 10 mV, d3 up to 70 mV low
 
-The two-path row was run again on the per-node poles of the drawn multiplier (below). The estimate
+The two-path row was run again on the per-node poles of the class-A baseline (below, "The baseline's
+two-path model"). The estimate
 now reads 207 kHz and 0.31 dB against the same run's 175 kHz and 0.07 dB. Each path alone lies
 within 4 % of its own -3 dB frequency in the run (124 kHz against 119 kHz for squarer 3, 107 kHz
 against 107 kHz for squarer 1), so the difference of two nearly equal paths carries the error.
@@ -268,11 +269,14 @@ plan's inputs (PMOS, 400 nA of weight, 16 terms) gives 1.03, 0.80 and 1.20 MHz p
 ss_cold and ff_hot with the whole 8 nA, and 0.66, 0.51 and 0.77 MHz per uA with a fifth kept back,
 which is the budget that ``sizing`` uses. These numbers come from the fresh review below.
 
-The drawn multiplier
---------------------
+The baseline's two-path model
+-----------------------------
 
-``gauge_quad/candidates/multiplier.toml`` describes ``xschem/multiplier.sch``. Its poles were placed
-against a scratch AC run of the schematic netlist (``build/netlist/multiplier.spice``, from commit
+This section is the record of how the two-path model was placed against the class-A baseline with
+gate-offset trims, which ``xschem/multiplier.sch`` drew and ``gauge_quad/candidates/multiplier.toml``
+described up to commit 2731022. Both now hold attempt 3 of the squarer study ("Multiplier"), and
+the baseline's files are in git history at that commit. Its poles were placed against a scratch AC
+run of the schematic netlist (``build/netlist/multiplier.spice``, from commit
 6a1dbe9) at tt with the corner models that ``corner_deck`` of ``tests/multiplier_runs.py`` loads,
 50 fF on ``ix`` and ``iy``, ``iout`` held at vdd/2 by a voltage source, ``ib`` from an ideal 200 nA
 source, and every trim code at 16. The run printed the AC voltage of every node on the signal path
@@ -388,7 +392,7 @@ code at 16, where the model finds them, at 0 and at 31, each input driven, at ev
 
    * - Row
      - Runs
-     - Estimate for the drawn multiplier
+     - Estimate for the class-A baseline
    * - ``thd``
      - ``ib`` = 200 nA, the other input at +200 nA
      - 12.6 % at ff_hot, codes at 31 (8.5 % to 12.6 % over the corners and codes)
@@ -530,7 +534,7 @@ width and current has no more flicker noise at 10 kHz than white noise, from the
 ``noise_flicker_wl`` and ``noise_white``. A length at which the current a square falls outside the
 table is passed over. The noise figure lists every noise source of a size other than the loop
 devices against it, at the greatest current over zero and full input and at the corner that needs
-the longest device. For the drawn multiplier:
+the longest device. For the class-A baseline as drawn up to commit 2731022:
 
 .. list-table::
    :header-rows: 1

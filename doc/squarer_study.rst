@@ -2,12 +2,16 @@ Squarer study
 =============
 
 The squarer decides every row of the multiplier at once, so we settled it by building three whole
-multipliers beside the class-A baseline of "Multiplier" and running each through the same benches
-and rows. Each attempt was sized with ``gauge_quad.sizing`` before it was drawn, drawn in xschem
-from real devices of the kit only, and run with ``signoff run signoff/study/NAME.toml`` on its
-schematic at all five corners, with the output offset and the nonlinearity over mismatch on 40
-samples at tt, ss_cold and ff_hot. Every configuration of the study holds the benches and own rows
-of ``signoff/multiplier.toml`` and leaves out the 2:1 fault.
+multipliers beside the class-A baseline and running each through the same benches and rows. Each
+attempt was sized with ``gauge_quad.sizing`` before it was drawn, drawn in xschem from real devices
+of the kit only, and run with ``signoff run signoff/study/NAME.toml`` on its schematic at all five
+corners, with the output offset and the nonlinearity over mismatch on 40 samples at tt, ss_cold and
+ff_hot. Every configuration of the study held the benches and own rows of
+``signoff/multiplier.toml`` and left out the 2:1 fault.
+
+The chosen attempt is now the multiplier of the main path ("Multiplier"). The baseline and the
+attempts that were not chosen left the tree with their generators, schematics, candidates and
+configurations. The table names where each ran; git history holds each file at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +19,7 @@ of ``signoff/multiplier.toml`` and leaves out the 2:1 fault.
 
    * - Attempt
      - Squarer
-     - Schematic, written by
+     - Schematic, written by (at the run's commit)
      - Run (commit)
      - Record
    * - 1
@@ -32,14 +36,15 @@ of ``signoff/multiplier.toml`` and leaves out the 2:1 fault.
    * - 3
      - class-A, gate-offset trims, loops at IB/4 on 32 um^2 devices, input diodes common to both
        paths, gain of 4 once at the difference
-     - ``xschem/study/fast_gate``, ``study_fast_gate.py``
+     - ``xschem/study/fast_gate``, ``study_fast_gate.py``; now ``xschem/multiplier.sch``,
+       ``multiplier.py``
      - f9c133c
      - "Squarer study, attempt 3 (fast_gate): gate-offset trims with fast, scaled loops"
    * - baseline
      - class-A, gate-offset trims, loops at IB on 432 um^2 devices
      - ``xschem/multiplier.sch``, ``multiplier.py``
      - 5da10e2
-     - "Multiplier"
+     - "Multiplier" at commit 2731022
 
 The records hold each circuit, its sizing report before and after drawing, every figure of its run
 beside the estimate, and why each row misses. Each can stand in a row's ``out_of_reach`` list.
@@ -102,8 +107,9 @@ of 40 samples.
 Estimates against simulation
 ----------------------------
 
-``tests/test_study_compare.py`` holds the sizing of the drawn attempt against one run of its schematic
-at tt for each kind of estimate, within a factor of 1.5 (2 for a sigma from twelve samples). On the
+The sizing of the drawn attempt was held against one run of its schematic at tt for each kind of
+estimate, within a factor of 1.5 (2 for a sigma from twelve samples), by a test that is now part of
+``tests/test_multiplier_compare.py`` ("Multiplier", section "Estimates against simulation"). On the
 first drawing of attempt 3 (commit f9c133c) a scratch run of those comparisons gave:
 
 .. list-table::
@@ -131,7 +137,7 @@ Decision
 --------
 
 Attempt 3 in its first drawing is drawn, and ``signoff/multiplier.toml`` now judges its
-schematic. It is the only attempt
+schematic, ``xschem/multiplier.sch``. It is the only attempt
 that breaks the bound between matching, bandwidth and supply anywhere: at tt it meets bandwidth,
 peaking and the offset with loops of 32 um^2 and a fifth of the baseline's supply. Attempt 1 meets
 supply alone and misses bandwidth by 300 times and THD by 20 to 70 times, which no sizing of a gain

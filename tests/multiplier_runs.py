@@ -1,6 +1,7 @@
 import re
 import tempfile
 
+from netlists import subcircuit
 from simulation import CASES, ROOT, ngspice
 from squarer_runs import MODELS, MissingFigure, conditions, figures, models
 
@@ -36,14 +37,8 @@ def stand_in(**values):
 
 
 def real_cell(netlist=NETLIST):
-    """The schematic netlist of a multiplier as a subcircuit, because xschem leaves its .subckt line commented."""
-    if not netlist.is_file():
-        raise RuntimeError(f"{netlist} is missing: run make netlists")
-    text, count = re.subn(r"^\*\*(\.subckt|\.ends)", r"\1", netlist.read_text(), flags=re.M)
-    header = re.search(r"^\.subckt multiplier (.*)$", text, re.M)
-    if count != 2 or header is None or header.group(1).split() != PINS:
-        raise RuntimeError(f"{netlist} is not the multiplier cell with pins {' '.join(PINS)}")
-    return re.sub(r"^\.end\s*$", "", text, flags=re.M)
+    """The schematic netlist of the multiplier as a subcircuit."""
+    return subcircuit(netlist, "multiplier", PINS)
 
 
 def deck(bench, cell, vdd=1.2, temp=27, ib=None, models="", edit=None):

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 from string import Template
 
+from netlists import subcircuit
 from simulation import CASES, ROOT, kit_folder, ngspice, printed, seed_samples
 
 NETLIST = ROOT / "build/netlist/squarer_a.spice"
@@ -40,12 +41,8 @@ def models(corner, mismatch=False):
 
 
 def cell():
-    """The schematic netlist of squarer_a as a subcircuit, because xschem leaves its .subckt line commented."""
-    text, count = re.subn(r"^\*\*(\.subckt|\.ends)", r"\1", NETLIST.read_text(), flags=re.M)
-    header = re.search(r"^\.subckt squarer_a (.*)$", text, re.M)
-    if count != 2 or header is None or header.group(1).split() != PINS:
-        raise RuntimeError(f"{NETLIST} is not the squarer_a cell with pins {' '.join(PINS)}")
-    return re.sub(r"^\.end\s*$", "", text, flags=re.M)
+    """The schematic netlist of squarer_a as a subcircuit."""
+    return subcircuit(NETLIST, "squarer_a", PINS)
 
 
 def devices():

@@ -149,7 +149,7 @@ def test_output_not_finite_at_27c_fails(tmp_path):
 @pytest.mark.parametrize("name", STATIC + DYNAMIC)
 def test_search_sweep_that_does_not_run_fails(tmp_path, name):
     text = deck(name, stand_in(**poles(name)),
-                edit=lambda text: text.replace("dc Iy -200n 200n 400n", "dc Iz -200n 200n 400n"))
+                edit=lambda text: text.replace("dc Ix -200n 200n 200n Iy", "dc Ix -200n 200n 200n Iz"))
     output = simulate(text, tmp_path)
     assert errors(output)
     if name in STATIC:

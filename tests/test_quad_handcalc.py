@@ -4,19 +4,18 @@ import statistics
 
 import pytest
 
+from netlists import subcircuit
 from simulation import ROOT, elements, kit_folder, mismatch_parameter, ngspice, printed, seed_samples
 
 MODELS = kit_folder() / "libs.tech/ngspice/models"
 NETLISTS = ROOT / "build/netlist"
 SEEDS = range(1, 31)
+PINS = ["g", "a", "b", "c", "d1", "d2", "d3", "d4", "vss"]
 
 
 def cell():
-    """The schematic netlist of tlquad as a subcircuit, because xschem leaves its .subckt line commented."""
-    text = (NETLISTS / "tlquad.spice").read_text()
-    text, count = re.subn(r"^\*\*(\.subckt|\.ends)", r"\1", text, flags=re.M)
-    assert count == 2
-    return text
+    """The schematic netlist of tlquad as a subcircuit."""
+    return subcircuit(NETLISTS / "tlquad.spice", "tlquad", PINS)
 
 
 def bench(name, models):

@@ -7,9 +7,11 @@ equations 4 to 14). Each squarer holds I1 = I2 = IB/2 on an up-down quad of four
 forces I4 - I3 = -u/6, so that I3 I4 = (IB/2)^2 and I3 + I4 = sqrt((u/6)^2 + IB^2). The input is
 attenuated by a = 1/6 and the loop runs at k = 1/2 of IB, which puts a u over the loop bias at 1/3 of
 the paper's. The ideal law then leaves 2.35 % nonlinearity on the 21 by 21 grid, against 17.3 % at the
-paper's full input. The schematic is ``xschem/study/class_ab/multiplier.sch``, written with its
-squarer by ``xschem/generator/study_class_ab.py``, and the sizing candidate is
-``gauge_quad/candidates/study_class_ab.toml``.
+paper's full input. At commit 1f54142, where it ran, the schematic is
+``xschem/study/class_ab/multiplier.sch``, written with its squarer by
+``xschem/generator/study_class_ab.py``, and the sizing candidate is
+``gauge_quad/candidates/study_class_ab.toml``. The study did not choose it, and these files left the
+tree afterwards; git history holds them at that commit.
 
 Circuit
 -------

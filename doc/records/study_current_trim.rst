@@ -59,7 +59,9 @@ Sizing
 ------
 
 ``python -m gauge_quad.sizing study_current_trim`` describes the drawn schematic
-(``gauge_quad/candidates/study_current_trim.toml``). The sizing holds gain trims only, so the input
+(``gauge_quad/candidates/study_current_trim.toml`` at commit f6a1b39; the schematic, its generator
+``xschem/generator/study_current_trim.py`` and the candidate left the tree after the study, and git
+history holds them at that commit). The sizing holds gain trims only, so the input
 codes are entered as the squarer gain step that moves the other input's feedthrough as far
 (IB/60 over IC, 0.59 % a code), and the output code has no entry. Its nonlinearity over mismatch
 therefore counts mismatch alone, with no systematic drift. The supply estimate holds every code at

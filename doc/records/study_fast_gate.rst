@@ -10,15 +10,19 @@ replica squarer at zero input and keeps its copies saturated at ff_hot. That rem
 input and brings THD under its row, but its larger mismatch leaves the offset further out than in the
 first drawing, and it still misses supply, bandwidth, noise and every nonlinearity row at ss_cold.
 Because the offset row must stay in reach, the first drawing (commit f9c133c) is the one in the tree
-and the one ``signoff/multiplier.toml`` judges. The second is kept in git history at commit 3d66641,
-and its figures stay in this record and in the study's table. The record stands for the attempt in
+and the one ``signoff/multiplier.toml`` judges, now as ``xschem/multiplier.sch``. The second is kept
+in git history at commit 3d66641, and its figures stay in this record and in the study's table. The record stands for the attempt in
 any row's out_of_reach list.
 
 First drawing (commit f9c133c)
 ------------------------------
 
-The schematic is ``xschem/study/fast_gate/multiplier.sch`` with its squarer ``fg_square``, both
-written by ``xschem/generator/study_fast_gate.py``.
+At commit f9c133c the schematic is ``xschem/study/fast_gate/multiplier.sch`` with its squarer
+``fg_square``, both written by ``xschem/generator/study_fast_gate.py``, and the candidate is
+``gauge_quad/candidates/study_fast_gate.toml``. The same circuit is now ``xschem/multiplier.sch``
+with its squarer ``squarer``, written by ``xschem/generator/multiplier.py``, and the candidate is
+``gauge_quad/candidates/multiplier.toml``; the netlists of the two differ only in comments and in
+the squarer's name.
 
 - Each input enters its own PMOS diode (4 fingers of 4/2 um), biased by an NMOS copy of
   Ia = 17/12 IB, so the diode carries Ia - Ix. One-finger copies of it feed nodes a and b of the
@@ -115,7 +119,7 @@ b. These have 0.18 V of drain voltage there (0.15 V at Ix = Iy = -200 nA), where
 kit has left its flat region. These
 changes were drawn:
 
-- **The pedestal comes from a replica.** ``fg_replica`` is ``fg_square`` at half scale and at zero
+- **The pedestal comes from a replica.** ``fg_replica`` (at commit 3d66641) is ``fg_square`` at half scale and at zero
   input, without a trim: two loop fingers a device, one copy of the static diode into each of a and
   b, four fingers of MB1, two of the sink, one of MP, MF and MO, and MN of 0.5/16 um, so that it
   works at the squarers' current densities and node voltages. Its k I4(0)/2 is turned at 1:4 by
@@ -169,7 +173,7 @@ the supply 6.21 uA at tt. These were tried and not drawn:
 Sizing against the runs
 -----------------------
 
-``python -m gauge_quad.sizing study_fast_gate`` was run before the first drawing, first at k = 1/8
+``python -m gauge_quad.sizing study_fast_gate`` (now ``multiplier``) was run before the first drawing, first at k = 1/8
 (supply 3.93 uA at 240 nA, peaking 12.8 dB, THD 6.1 %) and then at k = 1/4 (5.88 uA, 1.01 MHz,
 5.1 dB, 0.59 %), which was drawn. For the second drawing it was run on the first drawing's candidate
 once the replica had been tried in scratch runs, and again on the candidate updated to what is drawn.
@@ -322,9 +326,9 @@ given as three figures are for tt, ss_cold and ff_hot.
      - 8.18
      - 1 (stretch)
 
-The other corners of the second run are in ``doc/study/fast_gate.csv``: sf_hot and fs_cold pass THD
-(1.32 % and 1.19 %) and fail bandwidth (0.290 MHz and 0.376 MHz), and fs_cold reads 4.15 % of
-nonlinearity. The first run's figures at those corners are in the same file at commit 264df09.
+The other corners of the second run are in ``doc/study/fast_gate_second.csv``: sf_hot and fs_cold
+pass THD (1.32 % and 1.19 %) and fail bandwidth (0.290 MHz and 0.376 MHz), and fs_cold reads 4.15 %
+of nonlinearity. The first run's figures at those corners are in ``doc/study/fast_gate.csv``.
 
 Rows missed, and why
 --------------------
@@ -376,7 +380,7 @@ Runs
   netlist ``build/netlist/study/fast_gate/multiplier.spice``, all five corners, 40 mismatch samples at
   tt, ss_cold and ff_hot for ``offset`` and ``dc_mc``.
 - Second drawing: ``signoff run signoff/study/fast_gate.toml -j 4`` on commit 3d66641, the same
-  netlist path and samples. Its figures are copied in ``doc/study/fast_gate.csv``. A run on commit
+  netlist path and samples. Its figures are copied in ``doc/study/fast_gate_second.csv``. A run on commit
   22972b1 was stopped during its offset bench and gave no figures.
 - The scratch runs named above used the decks of ``tests/multiplier_runs.py`` (offset, dc, thd and
   ac_inputs at tt, ss_cold and ff_hot on the nominal models, and the offset bench on 6 to 12 seeds

@@ -4,78 +4,95 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sheet import Sheet  # noqa: E402
 
-# Writes xschem/multiplier.sch, squarer_t.sch and squarer_t.sym; edit the sizes here, not the schematics.
+# Writes xschem/multiplier.sch, squarer.sch and squarer.sym; edit the sizes here, not the schematics.
 OUT = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parent.parent)
 
 # SIZES
-FEED = dict(w=10, l=10)
-FOLD = dict(w=10, l=1)
-LOOP = dict(w=10, l=1.8, m=24)
-COPY = dict(w=4, l=20)  # NMOS bias finger
-MASTER = 6  # fingers of the ib diode
-BOTTOM = dict(w=4, l=20)  # its fingers and those of its copies
-UPPER = dict(w=0.5, l=20)  # their cascodes
-TOP = dict(w=0.5, l=20)  # its cascode
-SUM = dict(w=2, l=20)  # the output mirror
-SUM_M = 12
+# The squarers run at k = 1/4 of the plain class-A currents: u + IC and 4 IB are drawn at k, and the
+# output mirror applies 1/k once to the difference current at node d.
+LOOP = dict(w=8, l=1, m=4)
+LOOP_DUMMY = dict(w=8, l=1, m=1)
+SPLIT = dict(w=4, l=2)  # PMOS splitter finger; each copy into a or b is one finger
+SPLIT_DIODE = 4  # fingers of an input's diode, so a copy carries k (Ia - Ix)
+STATIC_DIODE = 2  # fingers of the static IC diode, which carries 2 k Ia
+BIAS_P = dict(w=10, l=10)  # PMOS finger of 25 nA
+MB1_M = 8  # 4 k IB into b
+MIRROR = dict(w=2, l=1, m=2)  # MP, MF and MO, 1:1:1
+MN = dict(w=0.5, l=8)
+SINK_TOP = dict(w=10, l=10)
+SINK_FOOT = dict(w=0.75, l=10)
+SINK_M = 4  # MS1 against the shared reference's one finger a level
+CC = (12.0, 12.0)  # um, the MIM capacitor on d3
+HOLD = (58.0, 58.0)  # um, about 5 pF on each shared bias node
+MASTER = 24  # fingers of the ib diode
+BOTTOM = dict(w=1, l=20)  # narrow, so the ib pin stays near 0.2 V at ff_hot
+UPPER = dict(w=0.5, l=20)
+IA_M = 34  # Ia = 17/12 IB into each input
+STATIC_M = 17  # 2 k Ia into the static IC diode
+PB_M = 6  # 2 x 25 nA into the PMOS bias diode
+PED_M = 24  # IB into the pedestal mirror
+UNIT_M = 2  # IB/12 into the trim reference, 16 units of IB/192
+OUT_BOTTOM = dict(w=1, l=6)  # long and narrow, so its drain stays above 4 UT at ff_hot
+OUT_TOP = dict(w=2, l=2)
+OUT_DIODE = 2
+OUT_COPY = 8
+TURN_BOTTOM = dict(w=0.5, l=3)  # the NMOS mirror that turns squarer 3's output into a sink at d
+TURN_TOP = dict(w=1, l=1)
+TURN_M = 4
 DAC_P = dict(w=1, l=10)
-SINK_TOP = dict(w=0.5, l=20)
-SINK_BOTTOM = dict(w=10, l=2)
+TRIM_SINK_TOP = dict(w=0.5, l=20)
+TRIM_SINK_BOTTOM = dict(w=10, l=2)
 SWITCH = dict(w=0.5, l=2)
 INV_P = dict(w=1, l=0.5)
 INV_N = dict(w=0.5, l=0.5)
-TRIM_L = 39.6  # um a segment of the trim resistor
-TRIM_B = 3  # its bends
-GATE_L = 109  # um a segment of the G resistor
-GATE_B = 19  # bends of the G resistor
+TRIM_L = 36  # um a segment of the trim resistor, about 600 kohm
+TRIM_B = 31
+GATE_L = 110  # um a segment of the G resistor, about 2.4 Mohm
+GATE_B = 41
 BITS = 5
 
+SQUARER_PINS = ["vdd", "vss", "g", "in_a", "in_b", "pb", "nd", "out"] + [f"t{bit}" for bit in range(BITS)] + ["pu", "nu", "nuc"]
 
-def squarer_t():
+
+def squarer():
     s = Sheet()
-    s.text("Class-A squarer of xschem/squarer_a.sch, at its sizes, with a gate-offset trim on M1. RT (rppd, 83 kohm) feeds the gate of M1")
-    s.text("from g, and the DAC drives (code - 16) units of IB/96 through RT and nothing else, so gt sits at G + (code - 16) x 0.17 mV.")
-    s.text("MPU are the binary units. MPA steers a unit into gt and MPB back into g, so g takes a steady 15 units whatever the code.")
-    s.text("MNFC over MNF sink the opposite 16 units from gt as a copy of the stacked diodes MDDC and MDD in the multiplier, which")
-    s.text("keeps MNF at the drain voltage of its reference while gt sits near G. MIP and MIN invert the bits for MPA.")
+    s.text("Class-A squarer with its loop at k = 1/4 of IB's scale, output k I4 sourced by MO.")
+    s.text("MXA, MXB copy the input diode on in_a into a and b, MYA, MYB the one on in_b, so I1 = I2 = k (IC - u). MB1 adds 4 k IB into b,")
+    s.text("and MS1 under d3 is a copy of the shared sink reference nd. MN closes the loop through MP and MF, so I4 = I1 I2 / I3.")
+    s.text("RT (rppd, about 600 kohm) feeds the gate of M1 from g, and the DAC drives (code - 16) units of IB/192 through it and nothing else.")
     s.text("The sources of M1 to M4 (a, b, c) hold only the loop devices, their feeds and their dummies, and every loop device sits in its own well.")
     # FEEDS
     s.row(0)
-    s.mos("MC0", "p", "refc", "refc", "vdd", "vdd", m=24, **FEED)
-    s.mos("MC1", "p", "a", "refc", "vdd", "vdd", m=24, **FEED)
-    s.mos("MC2", "p", "b", "refc", "vdd", "vdd", m=24, **FEED)
-    s.mos("MB0", "p", "ref4", "ref4", "vdd", "vdd", m=24, **FEED)
-    s.mos("MB1", "p", "b", "ref4", "vdd", "vdd", m=24, **FEED)
-    s.mos("MB2", "p", "nd", "ref4", "vdd", "vdd", m=24, **FEED)
-    s.mos("MP", "p", "p", "p", "vdd", "vdd", w=2, l=8, m=2)
-    s.mos("MF", "p", "c", "p", "vdd", "vdd", w=2, l=8, m=2)
-    s.mos("MO", "p", "out", "p", "vdd", "vdd", w=2, l=8, m=2)
+    s.mos("MXA", "p", "a", "in_a", "vdd", "vdd", m=1, **SPLIT)
+    s.mos("MXB", "p", "b", "in_a", "vdd", "vdd", m=1, **SPLIT)
+    s.mos("MYA", "p", "a", "in_b", "vdd", "vdd", m=1, **SPLIT)
+    s.mos("MYB", "p", "b", "in_b", "vdd", "vdd", m=1, **SPLIT)
+    s.mos("MB1", "p", "b", "pb", "vdd", "vdd", m=MB1_M, **BIAS_P)
+    s.mos("MP", "p", "p", "p", "vdd", "vdd", **MIRROR)
+    s.mos("MF", "p", "c", "p", "vdd", "vdd", **MIRROR)
+    s.mos("MO", "p", "out", "p", "vdd", "vdd", **MIRROR)
     # QUAD
     s.row(300)
     s.mos("M1", "p", "vss", "gt", "a", "a", **LOOP)
     s.mos("M2", "p", "vss", "a", "b", "b", **LOOP)
     s.mos("M3", "p", "d3", "c", "b", "b", **LOOP)
     s.mos("M4", "p", "vss", "g", "c", "c", **LOOP)
-    s.mos("MDA", "p", "a", "a", "a", "a", w=10, l=1.8, m=4)
-    s.mos("MDB", "p", "b", "b", "b", "b", w=10, l=1.8, m=4)
-    s.mos("MDC", "p", "c", "c", "c", "c", w=10, l=1.8, m=4)
+    s.mos("MDA", "p", "a", "a", "a", "a", **LOOP_DUMMY)
+    s.mos("MDB", "p", "b", "b", "b", "b", **LOOP_DUMMY)
+    s.mos("MDC", "p", "c", "c", "c", "c", **LOOP_DUMMY)
     # SINK AND LOOP
     s.row(600)
-    s.mos("MS0", "n", "nd", "nd", "s0a", "vss", w=10, l=10, m=16)
-    s.mos("MS0A", "n", "s0a", "nd", "s0b", "vss", w=6, l=10, m=4)
-    s.mos("MS0B", "n", "s0b", "nd", "s0c", "vss", w=6, l=10, m=4)
-    s.mos("MS0C", "n", "s0c", "nd", "vss", "vss", w=6, l=10, m=4)
-    s.mos("MS1", "n", "d3", "nd", "s1a", "vss", w=10, l=10, m=16)
-    s.mos("MS1A", "n", "s1a", "nd", "s1b", "vss", w=6, l=10, m=4)
-    s.mos("MS1B", "n", "s1b", "nd", "s1c", "vss", w=6, l=10, m=4)
-    s.mos("MS1C", "n", "s1c", "nd", "vss", "vss", w=6, l=10, m=4)
-    s.mos("MN", "n", "p", "d3", "vss", "vss", w=0.5, l=0.13, m=1)
-    s.cmim("CC", "d3", "vss", 60.0, 60.0)
+    s.mos("MS1", "n", "d3", "nd", "s1a", "vss", m=SINK_M, **SINK_TOP)
+    s.mos("MS1A", "n", "s1a", "nd", "s1b", "vss", m=SINK_M, **SINK_FOOT)
+    s.mos("MS1B", "n", "s1b", "nd", "s1c", "vss", m=SINK_M, **SINK_FOOT)
+    s.mos("MS1C", "n", "s1c", "nd", "vss", "vss", m=SINK_M, **SINK_FOOT)
+    s.mos("MN", "n", "p", "d3", "vss", "vss", m=1, **MN)
+    s.cmim("CC", "d3", "vss", *CC)
     # TRIM
     s.row(900)
     s.rppd("RT", "g", "gt", "vss", 0.5, TRIM_L, TRIM_B)
-    s.mos("MNFC", "n", "gt", "nuc", "xnf", "vss", m=1, **SINK_TOP)
-    s.mos("MNF", "n", "xnf", "nu", "vss", "vss", m=1, **SINK_BOTTOM)
+    s.mos("MNFC", "n", "gt", "nuc", "xnf", "vss", m=1, **TRIM_SINK_TOP)
+    s.mos("MNF", "n", "xnf", "nu", "vss", "vss", m=1, **TRIM_SINK_BOTTOM)
     for bit in range(BITS):
         s.row(1200 + 300 * bit)
         s.mos(f"MIP{bit}", "p", f"tn{bit}", f"t{bit}", "vdd", "vdd", **INV_P)
@@ -83,18 +100,14 @@ def squarer_t():
         s.mos(f"MPU{bit}", "p", f"sp{bit}", "pu", "vdd", "vdd", m=2 ** bit, **DAC_P)
         s.mos(f"MPA{bit}", "p", "gt", f"tn{bit}", f"sp{bit}", "vdd", **SWITCH)
         s.mos(f"MPB{bit}", "p", "g", f"t{bit}", f"sp{bit}", "vdd", **SWITCH)
-    s.iopins(["vdd", "vss", "g", "refc", "ref4", "out"] + [f"t{bit}" for bit in range(BITS)] + ["pu", "nu", "nuc"])
-    s.write(f"{OUT}/squarer_t.sch")
-
-
-SQUARER_PINS = ["vdd", "vss", "g", "refc", "ref4", "out"] + [f"t{bit}" for bit in range(BITS)] + ["pu", "nu", "nuc"]
+    s.iopins(SQUARER_PINS)
+    s.write(f"{OUT}/squarer.sch")
 
 
 def squarer_pins(nets):
-    """Pin positions of squarer_t.sym, as drawn by symbol() below."""
-    positions = [(0, -200), (0, 200), (-140, -120), (-140, -80), (-140, -40), (140, -120)]
-    positions += [(140, -60 + 30 * bit) for bit in range(BITS)]
-    positions += [(-140, 40), (-140, 80), (-140, 120)]
+    """Pin positions of the squarer symbols, as drawn by symbol() below."""
+    positions = [(0, -200), (0, 200)] + [(-140, -140 + 40 * index) for index in range(6)]
+    positions += [(140, -120 + 30 * index) for index in range(BITS)] + [(140, 60 + 30 * index) for index in range(3)]
     return [(x, y, net) for (x, y), net in zip(positions, nets)]
 
 
@@ -117,77 +130,83 @@ def symbol():
             "template=\"name=x1\"\n}\nV {}\nS {}\nE {}\n")
     text += "\n".join(lines + boxes) + "\n"
     text += "T {@symname} -40 -10 0 0 0.25 0.25 {}\nT {@name} 5 -215 0 0 0.2 0.2 {}\n" + "\n".join(labels) + "\n"
-    with open(f"{OUT}/squarer_t.sym", "w") as out:
+    with open(f"{OUT}/squarer.sym", "w") as out:
         out.write(text)
 
 
-def cascode_copy(s, name, out, fingers, top="ib", bottom="nb", upper=UPPER, lower=BOTTOM):
-    """An NMOS copy drawn as the output side of two stacked diodes."""
-    s.mos(f"{name}C", "n", out, top, f"x{name.lower()}", "vss", m=fingers, **upper)
-    s.mos(name, "n", f"x{name.lower()}", bottom, "vss", "vss", m=fingers, **lower)
+def cascode_copy(s, name, out, fingers):
+    """An NMOS copy drawn as the output side of the stacked ib diodes."""
+    s.mos(f"{name}C", "n", out, "ib", f"x{name.lower()}", "vss", m=fingers, **UPPER)
+    s.mos(name, "n", f"x{name.lower()}", "nb", "vss", "vss", m=fingers, **BOTTOM)
 
 
 def multiplier():
     s = Sheet()
-    s.text("Class-A multiplier, Iout = I4(3) - I4(1) - I4(2) + 2 IB, from three squarer_t cells with gate-offset trims.")
-    s.text("MIBC over MIB hold ib on two stacked diodes, and every NMOS copy of IB is cascoded the same way. MIC draws IC = 17/6 IB from MCI.")
-    s.text("The splitters MXC/MX and MYC/MY carry Ix + IC and Iy + IC into squarers 1 to 3. MC3 returns one IC to squarer 3 from MPZ, which")
-    s.text("is fed at 4/17 scale through the same kind of PMOS feed, stacked diode and NMOS copy (MCZ, MZC/MZ, MZ3C/MZ3) as the splitters,")
-    s.text("so that the returned IC carries the splitters' own copy errors.")
-    s.text("MG drives 3/17 IC into RG, which with the steady 15 trim units of each squarer sets G near 0.22 V at tt.")
-    s.text("MDU, MDP and MDN make the trim unit, IB/96, and MDDC over MDD the reference of the fixed trim sink.")
-    s.text("Squarers 1 and 2 drain into the stacked diode MSC/MS, whose copy MOBC/MOB takes them off iout. The pedestal 2 IB comes from mirror12.")
+    s.text("Class-A multiplier, Iout = 2 IB - k (I4(1) + I4(2) - I4(3)) / k, from three squarers with gate-offset trims.")
+    s.text("Each input enters its own PMOS diode (MX, MY), which MAX and MAY bias with Ia = 17/12 IB, so the diode carries Ia - Ix and its")
+    s.text("copies feed a and b of the squarers at 1/4. Squarer 3 takes both inputs, so it sees IC = 2 Ia; squarers 1 and 2 take the rest of IC")
+    s.text("from MA, the static diode. MS0 to MS0C, fed by MSR, are the reference of the sinks under d3. MG and the steady trim units set G on RG.")
+    s.text("Squarers 1 and 2 source k I4 into node d, and squarer 3's output turns on MTC/MT and leaves d through MTOC/MTO,")
+    s.text("so the stacked diode MDC/MD carries k (2 IB - Ix Iy/(2 IB)).")
+    s.text("Its copy MOC/MOU takes four times that off iout, and mirror12 adds the pedestal 2 IB.")
+    s.text("CND, CPB and CPA hold the shared bias nodes nd, pb and pa. Without them the drains on d3 and b pull these nodes with the signal")
+    s.text("and every squarer's I3 moves with it, which doubled the THD at 50 kHz and put 4 % of it at 5 kHz.")
     # BIAS
     s.row(0)
     s.mos("MIBC", "n", "ib", "ib", "nb", "vss", m=MASTER, **UPPER)
     s.mos("MIB", "n", "nb", "nb", "vss", "vss", m=MASTER, **BOTTOM)
-    cascode_copy(s, "MIC", "pic", 17)
-    cascode_copy(s, "MQ1", "ref4_1", 4 * MASTER)
-    cascode_copy(s, "MQ2", "ref4_2", 4 * MASTER)
-    cascode_copy(s, "MQ3", "ref4_3", 4 * MASTER)
-    cascode_copy(s, "MPE", "ped", MASTER)
-    cascode_copy(s, "MDU", "pu", 1)
+    cascode_copy(s, "MAX", "ix", IA_M)
+    cascode_copy(s, "MAY", "iy", IA_M)
+    cascode_copy(s, "MST", "pa", STATIC_M)
+    cascode_copy(s, "MBP", "pb", PB_M)
+    cascode_copy(s, "MPE", "ped", PED_M)
+    cascode_copy(s, "MDU", "pu", UNIT_M)
+    # SPLITTERS AND PMOS BIAS
     s.row(300)
-    s.mos("MCI", "p", "pic", "pic", "vdd", "vdd", m=17, **FEED)
-    s.mos("MCX", "p", "ix", "pic", "vdd", "vdd", m=17, **FEED)
-    s.mos("MCY", "p", "iy", "pic", "vdd", "vdd", m=17, **FEED)
-    s.mos("MCZ", "p", "z", "pic", "vdd", "vdd", m=4, **FEED)
-    s.mos("MG", "p", "g", "pic", "vdd", "vdd", m=3, **FEED)
-    s.row(450)
-    s.mos("MZC", "n", "z", "z", "xz", "vss", m=4, **TOP)
-    s.mos("MZ", "n", "xz", "xz", "vss", "vss", m=4, **COPY)
-    cascode_copy(s, "MZ3", "pz", 4, "z", "xz", TOP, COPY)
-    s.mos("MPZ", "p", "pz", "pz", "vdd", "vdd", m=4, **FEED)
-    s.mos("MC3", "p", "refc3", "pz", "vdd", "vdd", m=17, **FEED)
+    s.mos("MX", "p", "ix", "ix", "vdd", "vdd", m=SPLIT_DIODE, **SPLIT)
+    s.mos("MY", "p", "iy", "iy", "vdd", "vdd", m=SPLIT_DIODE, **SPLIT)
+    s.mos("MA", "p", "pa", "pa", "vdd", "vdd", m=STATIC_DIODE, **SPLIT)
+    s.mos("MPB", "p", "pb", "pb", "vdd", "vdd", m=2, **BIAS_P)
+    s.mos("MSR", "p", "nd", "pb", "vdd", "vdd", m=2, **BIAS_P)
+    s.mos("MG", "p", "g", "pb", "vdd", "vdd", m=1, **BIAS_P)
     s.rppd("RG", "g", "vss", "vss", 0.5, GATE_L, GATE_B)
+    # SINK REFERENCE
+    s.row(450)
+    s.mos("MS0", "n", "nd", "nd", "s0a", "vss", m=1, **SINK_TOP)
+    s.mos("MS0A", "n", "s0a", "nd", "s0b", "vss", m=1, **SINK_FOOT)
+    s.mos("MS0B", "n", "s0b", "nd", "s0c", "vss", m=1, **SINK_FOOT)
+    s.mos("MS0C", "n", "s0c", "nd", "vss", "vss", m=1, **SINK_FOOT)
+    s.cmim("CND", "nd", "vss", *HOLD)
+    s.cmim("CPB", "vdd", "pb", *HOLD)
+    s.cmim("CPA", "vdd", "pa", *HOLD)
+    # TRIM REFERENCES
+    s.row(600)
     s.mos("MDP", "p", "pu", "pu", "vdd", "vdd", m=16, **DAC_P)
     s.mos("MDN", "p", "nuc", "pu", "vdd", "vdd", m=16, **DAC_P)
-    s.mos("MDDC", "n", "nuc", "nuc", "nu", "vss", m=1, **SINK_TOP)
-    s.mos("MDD", "n", "nu", "nu", "vss", "vss", m=1, **SINK_BOTTOM)
-    # SPLITTERS
-    for row, letter, pin, alone in ((600, "X", "ix", 1), (900, "Y", "iy", 2)):
-        s.row(row)
-        bottom = f"x{letter.lower()}"
-        s.mos(f"M{letter}C", "n", pin, pin, bottom, "vss", m=16, **TOP)
-        s.mos(f"M{letter}", "n", bottom, bottom, "vss", "vss", m=16, **COPY)
-        cascode_copy(s, f"M{letter}{alone}", f"refc{alone}", 16, pin, bottom, TOP, COPY)
-        cascode_copy(s, f"M{letter}3", "refc3", 16, pin, bottom, TOP, COPY)
+    s.mos("MDDC", "n", "nuc", "nuc", "nu", "vss", m=1, **TRIM_SINK_TOP)
+    s.mos("MDD", "n", "nu", "nu", "vss", "vss", m=1, **TRIM_SINK_BOTTOM)
     # OUTPUT
-    s.row(1200)
-    s.mos("MSC", "n", "sum", "sum", "xs", "vss", m=SUM_M, **SUM)
-    s.mos("MS", "n", "xs", "xs", "vss", "vss", m=SUM_M, **SUM)
-    s.mos("MOBC", "n", "iout", "sum", "xmob", "vss", m=SUM_M, **SUM)
-    s.mos("MOB", "n", "xmob", "xs", "vss", "vss", m=SUM_M, **SUM)
+    s.row(900)
+    s.mos("MDC", "n", "d", "d", "xd", "vss", m=OUT_DIODE, **OUT_TOP)
+    s.mos("MD", "n", "xd", "xd", "vss", "vss", m=OUT_DIODE, **OUT_BOTTOM)
+    s.mos("MOC", "n", "iout", "d", "xo", "vss", m=OUT_COPY, **OUT_TOP)
+    s.mos("MOU", "n", "xo", "xd", "vss", "vss", m=OUT_COPY, **OUT_BOTTOM)
     s.instance("XPED", "mirror12.sym", [(0, -60, "vdd"), (-80, 0, "ped"), (80, 0, "iout"), (0, 60, "vss")])
+    s.row(1100)
+    s.mos("MTC", "n", "n3", "n3", "xt", "vss", m=TURN_M, **TURN_TOP)
+    s.mos("MT", "n", "xt", "xt", "vss", "vss", m=TURN_M, **TURN_BOTTOM)
+    s.mos("MTOC", "n", "d", "n3", "xto", "vss", m=TURN_M, **TURN_TOP)
+    s.mos("MTO", "n", "xto", "xt", "vss", "vss", m=TURN_M, **TURN_BOTTOM)
     # SQUARERS
-    s.row(1600)
-    for number, refc, ref4, out in ((1, "refc1", "ref4_1", "sum"), (2, "refc2", "ref4_2", "sum"), (3, "refc3", "ref4_3", "iout")):
-        nets = ["vdd", "vss", "g", refc, ref4, out] + [f"t{number}_{bit}" for bit in range(BITS)] + ["pu", "nu", "nuc"]
-        s.instance(f"XS{number}", "squarer_t.sym", squarer_pins(nets))
+    s.row(1400)
+    for number, in_a, in_b, out in ((1, "ix", "pa", "d"), (2, "iy", "pa", "d"), (3, "ix", "iy", "n3")):
+        nets = ["vdd", "vss", "g", in_a, in_b, "pb", "nd", out] + [f"t{number}_{bit}" for bit in range(BITS)] + ["pu", "nu", "nuc"]
+        s.instance(f"XS{number}", "squarer.sym", squarer_pins(nets))
     s.iopins(["vdd", "vss", "ib", "ix", "iy"] + [f"t{k}_{bit}" for k in (1, 2, 3) for bit in range(BITS)] + ["iout"])
     s.write(f"{OUT}/multiplier.sch")
 
 
-squarer_t()
+Path(OUT).mkdir(parents=True, exist_ok=True)
+squarer()
 symbol()
 multiplier()

@@ -48,16 +48,23 @@ while index lt 12
   let setting = trial[2]
   alter Vcode3 dc = $&setting
 
-  dc Ix -200n 200n 200n
+* One nested sweep of 3 x 3 points gives both feedthroughs: Ix runs inside, so points 3 to 5
+* are Ix = -200 nA, 0, +200 nA at Iy = 0, and points 1 and 7 are Iy = -200 nA and +200 nA at
+* Ix = 0. Only its first point starts from scratch, which halves the search's time against
+* two sweeps a measurement.
+  dc Ix -200n 200n 200n Iy -200n 200n 200n
   set last = $curplot
   setplot $results
+  let sweep = 0
+  let sweep = {$last}.i(vout_sense)
   let sweep_x = 0
-  let sweep_x = {$last}.i(vout_sense)
-  dc Iy -200n 200n 400n
-  set last = $curplot
-  setplot $results
   let sweep_y = 0
-  let sweep_y = {$last}.i(vout_sense)
+  if length(sweep) eq 9
+    let sweep_x = sweep[3, 5]
+    let sweep_y = vector(2)
+    let sweep_y[0] = sweep[1]
+    let sweep_y[1] = sweep[7]
+  end
   if (length(sweep_x) ne 3) or (length(sweep_y) ne 2)
     let valid = 0
     break

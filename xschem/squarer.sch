@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {Class-A squarer of the fast_gate attempt at k = 1/4 of the baseline's currents, output k I4 sourced by MO.} -60 -360 0 0 0.3 0.3 {}
+T {Class-A squarer with its loop at k = 1/4 of IB's scale, output k I4 sourced by MO.} -60 -360 0 0 0.3 0.3 {}
 T {MXA, MXB copy the input diode on in_a into a and b, MYA, MYB the one on in_b, so I1 = I2 = k (IC - u). MB1 adds 4 k IB into b,} -60 -330 0 0 0.3 0.3 {}
 T {and MS1 under d3 is a copy of the shared sink reference nd. MN closes the loop through MP and MF, so I4 = I1 I2 / I3.} -60 -300 0 0 0.3 0.3 {}
 T {RT (rppd, about 600 kohm) feeds the gate of M1 from g, and the DAC drives (code - 16) units of IB/192 through it and nothing else.} -60 -270 0 0 0.3 0.3 {}
 T {The sources of M1 to M4 (a, b, c) hold only the loop devices, their feeds and their dummies, and every loop device sits in its own well.} -60 -240 0 0 0.3 0.3 {}
-T {Written by xschem/generator/study_fast_gate.py, which holds the sizes; edit it, not this schematic.} -60 -210 0 0 0.3 0.3 {}
+T {Written by xschem/generator/multiplier.py, which holds the sizes; edit it, not this schematic.} -60 -210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MXA
 l=2u
 w=4u
