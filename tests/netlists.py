@@ -15,8 +15,11 @@ def netlist(path):
     return uncomment(path.read_text())
 
 
+COMMENTED = re.compile(r"^\*\*(\.subckt|\.ends)", re.M)
+
+
 def uncomment(text):
-    return re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", text, flags=re.M)
+    return COMMENTED.sub(r"\1", text)
 
 
 def subcircuit(path, name, pins):
@@ -28,7 +31,7 @@ def subcircuit(path, name, pins):
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"{path} is missing: run make netlists")
-    text, count = re.subn(r"^\*\*(\.subckt|\.ends)", r"\1", path.read_text(), flags=re.M)
+    text, count = COMMENTED.subn(r"\1", path.read_text())
     header = re.search(rf"^\.subckt {name} (.*)$", text, re.M)
     if count != 2 or header is None or header.group(1).split() != list(pins):
         raise RuntimeError(f"{path} is not the {name} cell with pins {' '.join(pins)}")

@@ -33,7 +33,8 @@ def runs(bench, make):
 def tt_at(temp, seed):
     """The offset deck at the tt process and the given temperature, on one mismatch seed.
 
-    At 27 C this is the deck of the tt corner, so the warm runs serve the spread and the trim.
+    At 27 C it holds the same models, seed and conditions as corner_deck("offset", "tt", seed=seed),
+    so the warm runs serve both the spread and the trim residual.
     """
     lines = [f".lib {MODELS}/cornerMOSlv.lib mos_tt_mismatch", f".lib {MODELS}/cornerCAP.lib cap_typ",
              f".lib {MODELS}/cornerRES.lib res_typ_mismatch", f".option seed={seed}"]

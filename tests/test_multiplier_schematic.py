@@ -84,11 +84,20 @@ def source_problems(design):
 
 
 def trim_pin_problems(design):
-    """Each of the fifteen trim pins must reach the gate of a MOS inside the squarer it is wired to."""
+    """Each of the fifteen trim pins must reach the gate of a MOS inside the squarer it is wired to,
+    and squarer k must take t{k}_0 to t{k}_4 on its bits 0 to 4, in that order."""
     top_pins, top = design["multiplier"]
     square_pins, inside = design["squarer"]
     gates = {nodes[1] for name, nodes, model, parameters in inside if model in MOS}
+    bits = [pin for pin in square_pins if re.fullmatch(r"t\d", pin)]
     problems = []
+    if bits != [f"t{bit}" for bit in range(5)]:
+        problems.append(f"the squarer's bit pins are {bits}")
+    wired = sorted(tuple(nodes[square_pins.index(bit)] for bit in bits)
+                   for name, nodes, model, parameters in top if model == "squarer")
+    expected = [tuple(f"t{k}_{bit}" for bit in range(5)) for k in (1, 2, 3)]
+    if wired != expected:
+        problems.append(f"the squarers' bits are wired to {wired}")
     for pin in PINS:
         if not pin.startswith("t"):
             continue
@@ -164,7 +173,11 @@ def test_trim_resistor_sits_in_the_gate_lead_of_m1(design):
     assert len(resistors) == 1
     plus, minus, body = resistors[0]
     lead = minus if plus == "g" else plus
+    assert body == "vss"
     assert "g" in (plus, minus) and devices["m1"][0][1] == lead and devices["m4"][0][1] == "g"
+    for name in LOOP:
+        drain, gate, source, bulk = devices[name][0]
+        assert lead not in (drain, source, bulk), f"the trim lead reaches a channel or well of {name}"
 
 
 def test_trim_units_are_binary(design):
@@ -212,7 +225,12 @@ def test_a_dac_branch_into_a_source_is_caught():
 
 def test_a_trim_pin_left_open_is_caught():
     design = edited(read(), r"^(XS2 .*) t2_3 ", r"\1 t2_3x ")
-    assert trim_pin_problems(design) == ["t2_3 reaches no gate"]
+    assert "t2_3 reaches no gate" in trim_pin_problems(design)
+
+
+def test_two_trim_bits_swapped_are_caught():
+    design = edited(read(), r"^(XS2 .*) t2_0 t2_1 ", r"\1 t2_1 t2_0 ")
+    assert [problem for problem in trim_pin_problems(design) if "wired" in problem]
 
 
 # GENERATOR
