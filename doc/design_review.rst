@@ -74,15 +74,15 @@ corner. DRC and LVS are clean in both runs.
      - The squarer study's three attempts, every row at tt, ss_cold and ff_hot.
      - Estimate covered. ``sizing`` gives the bound as the pole per uA of the heaviest loop device
        sized for an equal share of the budget: 0.59 MHz per uA for the comparison squarer (14
-       random terms) and 0.15 MHz per uA for the baseline (53 terms), against the plan's
-       0.77 MHz per uA for 16 terms at the whole 8 nA (``test_bound_by_hand``). The squarer study
-       ran three attempts with every row at the five corners ("Squarer study"). Attempt 3 breaks
-       the bound at tt: 1.46 MHz with its trimmed offset inside -6.8 nA to +5.8 nA over 40 samples,
-       on loops of 32 um^2 and 5.8 uA in all. At ss_cold and ff_hot it misses the offset (+27.1 nA,
-       -19.0 nA) on a drift measured without mismatch, and the bandwidth on a sink that leaves
-       saturation at ff_hot. Attempt 1 meets the supply (2.7 uA) and misses bandwidth 300 times,
-       attempt 2 misses bandwidth 7 to 32 times at 15.8 uA. Attempt 3 is drawn, and no row is given up
-       yet.
+       random terms) and 0.15 MHz per uA for the baseline (53 terms), against the plan's 0.77 MHz
+       per uA for 16 terms at the whole 8 nA (``test_bound_by_hand``). The squarer study ran three
+       attempts with every row at the five corners ("Squarer study"). Attempt 3 breaks the bound at
+       tt: 1.46 MHz with Ix at 0 (it fails with Ix at +200 nA), with its trimmed offset inside
+       -6.8 nA to +5.8 nA over 40 samples, on loops of 32 um^2 and 5.8 uA in all. At ss_cold and
+       ff_hot it misses the offset (+27.1 nA, -19.0 nA) on a drift measured without mismatch, and
+       the bandwidth on a sink that leaves saturation at ff_hot. Attempt 1 meets the supply (2.7 uA)
+       and misses bandwidth 300 times, attempt 2 misses bandwidth 7 to 32 times at 15.8 uA.
+       Attempt 3 is drawn, and no row is given up yet.
    * - B4, irrational IC
      - IC = 2*sqrt(2)*IB drawn as 14:5 leaves +8 nA at the output, which is the whole offset
        budget.

@@ -235,7 +235,7 @@ Offsets and the nonlinearity over mismatch are mean +- 3 sigma of 40 samples.
      - 7.80
      - 2.83
      - 3
-   * - bandwidth (MHz)
+   * - bandwidth, Ix = 0 (MHz)
      - 1.82, 2.27, 1.51
      - 1.46
      - 0.346
@@ -243,7 +243,7 @@ Offsets and the nonlinearity over mismatch are mean +- 3 sigma of 40 samples.
      - 0.0219
      - 0.405
      - 1 (min)
-   * - peaking (dB)
+   * - peaking, Ix = 0 (dB)
      - 3.34, 2.66, 3.84
      - 0.083
      - 0.0003
@@ -251,7 +251,7 @@ Offsets and the nonlinearity over mismatch are mean +- 3 sigma of 40 samples.
      - 2.64
      - 0
      - 2
-   * - bandwidth of both inputs (MHz, own row)
+   * - bandwidth of both inputs (MHz, own row, driven input at 0)
      - 0.515, 0.647, 0.426
      - 0.586
      - 0.346
@@ -259,7 +259,7 @@ Offsets and the nonlinearity over mismatch are mean +- 3 sigma of 40 samples.
      - 0.0219
      - 0.405
      - 1 (min)
-   * - peaking of both inputs (dB, own row)
+   * - peaking of both inputs (dB, own row, driven input at 0)
      - 3.34, 2.66, 3.84
      - 0.434
      - 0.359
@@ -276,16 +276,18 @@ Offsets and the nonlinearity over mismatch are mean +- 3 sigma of 40 samples.
      - 8.84
      - 1 (stretch)
 
-At tt the multiplier meets bandwidth, peaking and the trimmed offset. It misses supply at every
-corner: the splitter diodes, the pedestal mirror, the static diode, the biases and the trim DACs
-take 2.3 uA at 240 nA before any squarer. The untrimmed offset on the nominal models drifts from
--7.8 nA at tt to +13.6 nA at ss_cold and -27 nA at ff_hot, because copies at unequal drain voltages
-drift apart with temperature, and codes found at 27 C cannot follow. At the hot corners the sink
-under d3 leaves saturation and couples d3 into its shared reference, which puts a dip in the
-response (8 kHz to 22 kHz) and raises THD. The record of the attempt gives every cause that was
-found, and the review of the study's choice adds two (design review, "Review of the squarer study's
-choice", R6 and R7): the one-finger splitter copies sit outside the three codes, and the sizing of
-the drawn candidate already misses supply and the bandwidth of both inputs before any drift.
+At tt the multiplier meets the trimmed offset, and bandwidth and peaking with Ix at 0. With Ix
+at +200 nA and Iy at +200 nA the bandwidth fails at every corner, tt included, and the peaking fails
+at tt and at the cold corners. It misses supply at every corner: the splitter diodes, the pedestal
+mirror, the static diode, the biases and the trim DACs take 2.3 uA at 240 nA before any squarer. The
+untrimmed offset on the nominal models drifts from -7.8 nA at tt to +13.6 nA at ss_cold and -27 nA
+at ff_hot, because copies at unequal drain voltages drift apart with temperature, and codes found at
+27 C cannot follow. At the hot corners the sink under d3 leaves saturation and couples d3 into its
+shared reference, which puts a dip in the response (8 kHz to 22 kHz) and raises THD. The record of
+the attempt gives every cause that was found, and the review of the study's choice adds two (design
+review, "Review of the squarer study's choice", R6 and R7): the one-finger splitter copies sit
+outside the three codes, and the sizing of the drawn candidate already misses supply and the
+bandwidth of both inputs before any drift.
 
 Estimates against simulation
 ----------------------------
@@ -334,6 +336,7 @@ comparisons on the work tree of this page's commit gave:
 
 The peaking of the model at Iy = +200 nA is the one miss, and it stays in the test file as a listed
 miss (a strict xfail). The model gives 3.3 dB where the run shows 0.08 dB, so the peaking that the
-review of the study's choice read from the sizing (R7) is not seen in the schematic at tt; at the
-hot corners the runs peak by 1.4 dB to 2.95 dB for another cause, the dip of the sink. The noise at full input sits
-near the lower end of its bound (0.67). The codes found on the twelve seeds run from 7 to 25.
+review of the study's choice read from the sizing (R7) is not seen in the schematic at tt with Ix at
+0; with Ix at +100 nA to +200 nA the peaking row fails at tt. At the hot corners the runs peak by
+1.4 dB to 2.95 dB for another cause, the dip of the sink. The noise at full input sits near the
+lower end of its bound (0.67). The codes found on the twelve seeds run from 7 to 25.

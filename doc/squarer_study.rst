@@ -78,12 +78,12 @@ whose one-finger copies feed the loop nodes of the squarers directly, so the inp
 both paths. The loops run at IB/4 on devices 14 times smaller than the baseline's, the trims are
 gate offsets of 0.62 mV a code, and the difference of the three outputs is amplified four times
 once. Supply falls to 5.7 uA to 5.9 uA (estimate 5.79 uA). At tt the attempt meets bandwidth
-(1.46 MHz, estimate 1.82 MHz) and peaking (0.08 dB), and its trimmed offset holds (-6.8 nA to
-+5.8 nA), so the gate-offset trims cover the mismatch of the small loops there. THD meets at the
-cold corners (0.79 % and 1.02 %). The hot corners lose it. The untrimmed offset drifts from -7.8 nA
-at tt to +13.6 nA at ss_cold and -27 nA at ff_hot, which codes found at 27 C cannot follow, and the
-sink under d3 leaves saturation at ff_hot, where a dip in the response reads as a bandwidth of
-8 kHz.
+(1.46 MHz, estimate 1.82 MHz) and peaking (0.08 dB) with Ix at 0; with Ix at +200 nA both fail. Its
+trimmed offset holds (-6.8 nA to +5.8 nA), so the gate-offset trims cover the mismatch of the small
+loops there. THD meets at the cold corners (0.79 % and 1.02 %). The hot corners lose it. The
+untrimmed offset drifts from -7.8 nA at tt to +13.6 nA at ss_cold and -27 nA at ff_hot, which codes
+found at 27 C cannot follow, and the sink under d3 leaves saturation at ff_hot, where a dip in the
+response reads as a bandwidth of 8 kHz.
 
 A second drawing of attempt 3 (commit 3d66641, run there) went after those drifts. It takes the
 pedestal from a replica squarer at zero input at half scale, puts the bias copies and the output
@@ -136,10 +136,10 @@ The other attempts' records give their estimates beside their full runs.
 Decision
 --------
 
-Attempt 3 in its first drawing is drawn, and ``signoff/multiplier.toml`` now judges its
-schematic, ``xschem/multiplier.sch``. It is the only attempt
-that breaks the bound between matching, bandwidth and supply anywhere: at tt it meets bandwidth,
-peaking and the offset with loops of 32 um^2 and a fifth of the baseline's supply. Attempt 1 meets
+Attempt 3 in its first drawing is drawn, and ``signoff/multiplier.toml`` now judges its schematic,
+``xschem/multiplier.sch``. It is the only attempt that breaks the bound between matching, bandwidth
+and supply anywhere: at tt it meets the offset, and bandwidth and peaking with Ix at 0 (with Ix
+at +200 nA both fail), with loops of 32 um^2 and a fifth of the baseline's supply. Attempt 1 meets
 supply alone and misses bandwidth by 300 times and THD by 20 to 70 times, which no sizing of a gain
 of 40 on a loop at IB/2 can mend. Attempt 2 keeps the matching near the offset budget but loses it
 at the cold and hot corners, and its large loops miss bandwidth and THD by eight to thirty times.
